@@ -1,0 +1,144 @@
+OTA common-mode loop gain, amplify phase, flip-around with its real load
+
+.param vcmv=0.9
+
+* SUPPLY, REFERENCES, HELD PHASES
+vsup vdd 0 {vdd}
+vvcm vcm_s 0 {vcmv}
+rvcm vcm_s vcm 50
+vpa pa_s 0 {vdd}
+rpa pa_s pa 50
+vpab pab_s 0 0
+rpab pab_s pab 50
+vps ps_s 0 0
+rps ps_s ps 50
+vpsb psb_s 0 {vdd}
+rpsb psb_s psb 50
+
+* BIAS
+* The second output sinks from a diode-connected PMOS like the other OTA's bias input.
+xbias vdd 0 ibias ibias_b troca_bias
+xlb ibias_b ibias_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* OTA AND LOOP BREAK
+xota vdd 0 ibias xinp xinn outp outn vcm ps psb pa pab troca_ota
+vbrp xinp sump dc 0
+vbrn xinn sumn dc 0
+
+* COMMON-MODE LOOP BREAK
+* The break sits where the two sense capacitors meet the control node. A current
+* source across a capacitor is a voltage source in series with it (value I/sC),
+* so the voltage injection needs no extra node inside the block. senseff repeats
+* the sense capacitors' size (4.85 um square MIM) for this corner.
+.param senseff = {1e15*sw_cap_mim_ca*(4.85 + sw_cap_mim_dw*1e6)*(4.85 + sw_cap_mim_dw*1e6)}
+vsenseff senseff 0 {senseff}
+icmvp outp xota.ctrl dc 0 ac 0
+icmvn outn xota.ctrl dc 0 ac 0
+icmi 0 xota.ctrl dc 0 ac 0
+rdcp sump vcm 1T noisy=0
+rdcn sumn vcm 1T noisy=0
+
+* CMFB HOLD
+* With the phases held the control node floats, so this source applies the switched
+* CMFB's steady-state law and closes the common-mode loop at DC only. It goes through
+* 1 GOhm, not 1 TOhm, because at 125 C the junction leakage of the control node's
+* switch times 1 TOhm moves the node by about 0.3 V. The path still fades out near 1 kHz.
+* The 1 TOhm paths need gmin well below 1e-12 S, or junction gmin pulls the control node.
+.options gmin=1e-15
+bcmfb cmset 0 v = v(xota.cmb) + 0.5*(v(outp) + v(outn)) - v(vcm)
+rcmfb cmset xota.ctrl 1G noisy=0
+
+* FEEDBACK AND SAMPLING CAPACITORS, P SIDE
+xcf1p sump bfp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcf2p sump bfp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcftp sump bfp sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
+xfnp bfp pa outn 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfpp bfp pab outn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcs1p sump bsp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcs2p sump bsp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xdnp bsp pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpp bsp pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wire estimate
+cwsump sump 0 3f
+
+* FEEDBACK AND SAMPLING CAPACITORS, N SIDE
+xcf1n sumn bfn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcf2n sumn bfn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcftn sumn bfn sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
+xfnn bfn pa outp 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfpn bfn pab outp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcs1n sumn bsn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcs2n sumn bsn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xdnn bsn pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpn bsn pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wire estimate
+cwsumn sumn 0 3f
+
+* NEXT STAGE SAMPLING, P OUTPUT
+xlsnp outp pa lbp 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlspp outp pab lbp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlc1p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc2p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc3p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlc4p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlctp lbp ltp sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
+xltnp ltp pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xltpp ltp pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlk1p 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlk2p 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wire estimate
+cwoutp outp 0 90f
+
+* NEXT STAGE SAMPLING, N OUTPUT
+xlsnn outn pa lbn 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlspn outn pab lbn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlc1n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc2n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc3n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlc4n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlctn lbn ltn sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
+xltnn ltn pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xltpn ltn pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlk1n 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlk2n 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wire estimate
+cwoutn outn 0 90f
+
+.control
+save outp outn vcm ibias senseff xota.cmb xota.ctrl i(vsup)
+op
+let cm_error_mv = 1000*(0.5*(v(outp) + v(outn)) - v(vcm))
+let supply_ua = i(vsup)*(-1e6)
+let csense = v(senseff)*1e-15
+print supply_ua v(xota.ctrl) v(xota.cmb) csense
+print cm_error_mv
+
+* Voltage and current injection, combined as in Middlebrook's double injection.
+* The sweep starts at 100 kHz because below a few kHz the 1 GOhm hold path closes
+* its own common-mode loop around the break.
+alter icmvp acmag=1
+alter icmvn acmag=1
+ac dec 40 100k 10g
+let tv = -(v(xota.ctrl) - 1/(2*pi*j(frequency)*op1.csense))/v(xota.ctrl)
+alter icmvp acmag=0
+alter icmvn acmag=0
+alter icmi acmag=1
+ac dec 40 100k 10g
+let iy = 2*pi*j(frequency)*op1.csense*(v(outp) + v(outn) - 2*v(xota.ctrl))
+let ti = -iy/(iy + 1)
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let npts = length(tdb)
+if tdb[0] < 0 or tdb[npts - 1] > 0
+  echo "ERROR: common-mode loop gain does not cross 0 dB inside the sweep"
+else
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  let phase_margin_deg = 180 + phc
+  let unity_gain_mhz = fc/1e6
+  print phase_margin_deg unity_gain_mhz
+end
+.endc
+
+.end

@@ -1,0 +1,157 @@
+OTA differential loop gain, amplify phase, flip-around with its real load
+
+.param vcmv=0.9
+
+* SUPPLY, REFERENCES, HELD PHASES
+vsup vdd 0 {vdd}
+vvcm vcm_s 0 {vcmv}
+rvcm vcm_s vcm 50
+vpa pa_s 0 {vdd}
+rpa pa_s pa 50
+vpab pab_s 0 0
+rpab pab_s pab 50
+vps ps_s 0 0
+rps ps_s ps 50
+vpsb psb_s 0 {vdd}
+rpsb psb_s psb 50
+
+* BIAS
+* The second output sinks from a diode-connected PMOS like the other OTA's bias input.
+xbias vdd 0 ibias ibias_b troca_bias
+xlb ibias_b ibias_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* OTA AND LOOP BREAK
+* the OTA's own supply current, its bias input's 10 uA included
+vota vdd vdd_ota 0
+xota vdd_ota 0 ibias xinp xinn outp outn vcm ps psb pa pab troca_ota
+vbrp xinp sump dc 0 ac 0
+vbrn xinn sumn dc 0 ac 0
+ibrp 0 xinp dc 0 ac 0
+ibrn 0 xinn dc 0 ac 0
+rdcp sump vcm 1T noisy=0
+rdcn sumn vcm 1T noisy=0
+
+* CMFB HOLD
+* With the phases held the control node floats, so this source applies the switched
+* CMFB's steady-state law and closes the common-mode loop at DC only. It goes through
+* 1 GOhm, not 1 TOhm, because at 125 C the junction leakage of the control node's
+* switch times 1 TOhm moves the node by about 0.3 V. The path still fades out near 1 kHz.
+* The 1 TOhm paths need gmin well below 1e-12 S, or junction gmin pulls the control node.
+.options gmin=1e-15
+bcmfb cmset 0 v = v(xota.cmb) + 0.5*(v(outp) + v(outn)) - v(vcm)
+rcmfb cmset xota.ctrl 1G noisy=0
+
+* FEEDBACK AND SAMPLING CAPACITORS, P SIDE
+xcf1p sump bfp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcf2p sump bfp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcftp sump bfp sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
+xfnp bfp pa outn 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfpp bfp pab outn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcs1p sump bsp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcs2p sump bsp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xdnp bsp pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpp bsp pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wire estimate
+cwsump sump 0 3f
+
+* FEEDBACK AND SAMPLING CAPACITORS, N SIDE
+xcf1n sumn bfn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcf2n sumn bfn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xcftn sumn bfn sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
+xfnn bfn pa outp 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfpn bfn pab outp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcs1n sumn bsn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcs2n sumn bsn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xdnn bsn pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdpn bsn pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wire estimate
+cwsumn sumn 0 3f
+
+* NEXT STAGE SAMPLING, P OUTPUT
+xlsnp outp pa lbp 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlspp outp pab lbp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlc1p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc2p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc3p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlc4p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlctp lbp ltp sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
+xltnp ltp pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xltpp ltp pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlk1p 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlk2p 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wire estimate
+cwoutp outp 0 90f
+
+* NEXT STAGE SAMPLING, N OUTPUT
+xlsnn outn pa lbn 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlspn outn pab lbn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlc1n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc2n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xlc3n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlc4n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
+xlctn lbn ltn sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
+xltnn ltn pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xltpn ltn pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlk1n 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlk2n 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wire estimate
+cwoutn outn 0 90f
+
+.control
+save outp outn sump sumn xinp xinn vcm ibias xota.cmb xota.ctrl i(vbrp) i(vbrn) i(vsup) i(vota)
+op
+let cm_error_mv = 1000*(0.5*(v(outp) + v(outn)) - v(vcm))
+let supply_ua = i(vsup)*(-1e6)
+let ota_supply_ua = i(vota)*1e6
+print supply_ua ota_supply_ua v(ibias) v(xota.ctrl) v(xota.cmb)
+print cm_error_mv
+
+* Two injections at the OTA inputs, combined as in Middlebrook's double injection,
+* so the finite input impedance of the OTA does not bias the result.
+alter vbrp acmag=0.5
+alter vbrn acmag=-0.5
+ac dec 40 10 10g
+let tv = -(v(sump) - v(sumn))/(v(xinp) - v(xinn))
+let aol = (v(outp) - v(outn))/(v(xinp) - v(xinn))
+alter vbrp acmag=0
+alter vbrn acmag=0
+alter ibrp acmag=0.5
+alter ibrn acmag=-0.5
+ac dec 40 10 10g
+let iy = -(i(vbrp) - i(vbrn))
+let ti = -iy/(iy + 1)
+let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let npts = length(tdb)
+if tdb[0] < 0 or tdb[npts - 1] > 0
+  echo "ERROR: loop gain does not cross 0 dB inside the sweep"
+else
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  let phase_margin_deg = 180 + phc
+  let unity_gain_mhz = fc/1e6
+  let dc_gain_db = db(ac1.aol[0])
+  print phase_margin_deg unity_gain_mhz
+  * dc_gain_db is the OTA's own open-loop gain at 10 Hz, taken between its input and output pins
+  print dc_gain_db
+end
+
+* NOISE
+* Output noise of the amplify phase over 1 kHz to 10 GHz, referred back to the OTA
+* input by the in-band closed-loop gain from the P-side input (about 1/beta).
+alter ibrp acmag=0
+alter ibrn acmag=0
+alter vbrp acmag=1
+* the save list above would leave .noise with no vectors
+delete all
+noise v(outp, outn) vbrp dec 20 1k 10g
+setplot previous
+let inverse_gain = inoise_spectrum[0]/onoise_spectrum[0]
+set inverse_gain = $&inverse_gain
+setplot next
+let input_noise_uv = 1e6*onoise_total*$inverse_gain
+print input_noise_uv
+.endc
+
+.end

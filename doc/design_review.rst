@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, without
+simulation. Each finding below gives the failing case in short, its severity,
+the fix that the design carries, and the bench, test or run that covers it. A
+finding whose covering part is not built yet says which part will cover it, and
+that part stands in signoff/pending.
+
+Findings R1 to R8 and M1 to M4 come from the first review of the plan. C1 to C3
+come from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim arrays' load was left out of the OTA budget. With 2 x 2 um
+       units the load grows to 1.55 pF at cap high and settling leaves the gain
+       at 1.982 at ss_hot.
+     - serious
+     - Trim units of 1 x 1 um (2.65 fF) behind a 21 fF bridge, load budget
+       1.2 pF at cap high, gm sized at ss_hot.
+     - stage bench, settling_error_pct at trim code 32 against a quarter-rate
+       clock at every corner (own row settling_error); convert bench,
+       interstage_gain at ss_hot.
+   * - R2
+     - Controls race the end of sampling, and one cal bit cannot cover both
+       the calibration sample and the forced-zero amplify phase.
+     - serious
+     - The MDAC latches sel_in, cal, cal_pol and trim while its own amplify
+       phase is high and holds them while it samples. A second latch,
+       transparent while the stage samples, holds the DAC-zero force through
+       the following amplify phase.
+     - convert at ss_cold and ff_cold (dc_error); cal_residue deck at code 22
+       (own row cal_residue, near +5 mV); stage bench cal_check_mv. The
+       make-target run of one calibration bit with 1 ps and 3 ns bridge delays
+       and the logic-bench check of the cal spans come with the calibration
+       controller (signoff/pending: calibration, logic-bench).
+   * - R3
+     - Stage A's comparators could not watch the stage's selected input, so
+       a +0.3 V input converted to 255.
+     - serious
+     - troca_mdac brings out selp and seln, the mode switch's output ahead of
+       the sampling switches, and both comparators of a stage watch them.
+     - convert bench: D1 read from stage A's comparators in every conversion
+       frame and checked against the input's zone (own row d1_check), and
+       dc_error.
+   * - R4
+     - A seed beyond full scale locks generate mode at a rail for good.
+     - serious
+     - In generate mode two successive equal non-zero decisions are an escape.
+       The controller reseeds stage A with one calibration-configuration
+       sample and pulses escape.
+     - generate bench (generate_ones, generate_rail); `make escape-check`,
+       which seeds at 1.1 times full scale and at full scale (result in
+       doc/escape.md); controller testbench cases +1 +1 and -1 -1 with the
+       reseed.
+   * - R5
+     - With the phases held, the SC CMFB's control node has no DC path, and a
+       fixed voltage on it leaves the output common mode far from vcm.
+     - serious
+     - A bench source that follows the CMFB's steady-state law drives the
+       control node. It does so through 1 GOhm rather than 1 TOhm, because
+       junction leakage at 125 C and ngspice's gmin through 1 TOhm moved the
+       output common mode by up to 0.9 V. The path fades out near 1 kHz.
+     - ota_loop and cm_loop print cm_error_mv (own row cm_error, 10 mV).
+   * - R6
+     - Calibration started before the bias and the CMFB settle, so the trim
+       could be off by 32 codes.
+     - serious
+     - The controller waits 128 cycles after reset release before its first
+       calibration sample. Start-up time counts from the supply's 90 % point.
+     - startup bench (bias_startup) for the bias. The ramp run through stage
+       A's first two trim bits comes with the calibration controller
+       (signoff/pending: calibration).
+   * - R7
+     - Summing-node to output coupling adds to Cf unseen by both the trim
+       criterion and the calibration.
+     - serious
+     - Budget of 0.1 fF net, summing nets shielded or routed symmetrically.
+     - interstage_gain on the extracted stage and the drawn MDAC's coupling
+       report (signoff/pending: layout).
+   * - R8
+     - The search truncated while the benches round, so half the cases
+       differed by one code.
+     - serious
+     - After six bits the search measures c and c + 1 and keeps the one
+       nearer m = 0.
+     - the model's sweep of m across one step and the trim_search row
+       (signoff/pending: model).
+   * - M1
+     - Switch resistance at ss_cold was missing from the phase-margin budget.
+     - minor
+     - lvt transmission gates of 8/16 um, 2 kOhm at most at ss_cold over
+       0.65 to 1.15 V, 65 deg design target.
+     - switch bench (own row switch_resistance); ota_loop at ss_cold.
+   * - M2
+     - The CI estimate left out the faults' reruns.
+     - minor
+     - Circuit and layout faults aim at short benches; run times are
+       measured.
+     - run times in doc/datasheet.md from a full sign-off run. The faults
+       come later (signoff/pending).
+   * - M3
+     - The trim could only add to Cf.
+     - minor
+     - Cf's fixed part is Cs less 32 steps, so code 32 gives Cf = Cs and the
+       range is -3.2 % to +3.1 %.
+     - stage bench prints the loaded code of every mismatch sample
+       (interstage_gain_mismatch).
+   * - M4
+     - The ladder current lowers the on-chip Vref that the trim formula uses.
+     - minor
+     - Ladder of 8 x 25 kOhm; the benches use the simulated v(refp) - v(refn).
+     - convert and stage print vref_v at every corner.
+   * - C1
+     - Parity of four consecutive raw bits keeps the bias that comparator
+       offset causes: a residue near a threshold fixes the whole group.
+     - serious
+     - Each output bit is the parity of four raw bits 8 positions apart, each
+       raw bit used once (blocks of 32 raw bits).
+     - controller testbench checks the decimation against a reference. The
+       rng_bias row with 3-sigma comparator offsets comes with the model
+       (signoff/pending: model).
+   * - C2
+     - No bench simulated the calibration configuration on transistors, so a
+       wiring fault in it would calibrate every chip wrongly.
+     - serious
+     - The stage bench measures the calibration residue of each stage at trim
+       codes 16 and 32 in both arrangements and checks it against m Vref from
+       the measured gain and DAC step.
+     - stage bench cal_check_mv at every corner (own row cal_check). The
+       model's use of these residues comes with the model (signoff/pending:
+       model).
+   * - C3
+     - The first random bits after a seed or reseed are predictable but were
+       marked valid.
+     - serious
+     - After every seed or reseed the controller discards 16 raw bits,
+       restarts the parity logic and holds rnd_valid low until it holds only
+       later bits.
+     - controller testbench, with two input seeds (repeated mode entries) and
+       three reseeds.

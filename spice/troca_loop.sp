@@ -1,0 +1,42 @@
+.subckt troca_loop vdd vss clk vinp vinn refp refn vcm sel_in cal_a cal_b cal_pol
++ trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
++ a_hi a_lo b_hi b_lo
+
+xclock vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb troca_clockgen
+xbias vdd vss ibias_a ibias_b troca_bias
+
+* THRESHOLD LADDER
+* 8 x 25 kOhm of res_high_po across refp and refn: 6.25 uA through the 50 Ohm reference
+* sources moves the on-chip Vref by 0.06 %, which the trim formula reads back anyway.
+xr0 refn l1 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr1 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr2 l2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr3 tap3 l4 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr4 l4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr5 tap5 l6 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr6 l6 l7 vss sky130_fd_pr__res_high_po w=0.35 l=26
+xr7 l7 refp vss sky130_fd_pr__res_high_po w=0.35 l=26
+
+* STAGES
+* A samples in p2 and amplifies in p1, B the reverse; each stage's loop input is the
+* other's output
+xsa vdd vss ibias_a vinp vinn boutp boutn aoutp aoutn refp refn vcm tap3 tap5
++ p2 p2b p2e p2eb p1 p1b sel_in cal_a cal_pol trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ a_hi a_lo troca_stage
+xsb vdd vss ibias_b vcm vcm aoutp aoutn boutp boutn refp refn vcm tap3 tap5
++ p1 p1b p1e p1eb p2 p2b vss cal_b cal_pol trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
++ b_hi b_lo troca_stage
+
+* WIRE ESTIMATES
+cwp1 p1 vss 40f
+cwp1b p1b vss 40f
+cwp1e p1e vss 40f
+cwp1eb p1eb vss 40f
+cwp2 p2 vss 40f
+cwp2b p2b vss 40f
+cwp2e p2e vss 40f
+cwp2eb p2eb vss 40f
+cwtap3 tap3 vss 10f
+cwtap5 tap5 vss 10f
+
+.ends troca_loop

@@ -4,10 +4,10 @@ TROCA convert mode: trim search, interstage gain, eight DC inputs and power
 .include $ROOT/spice/troca_stage.sp
 .include $ROOT/spice/troca_loop.sp
 
-* The search transient runs frames 1 and 2 at trim code code_low and frames 4 and 5 at
-* code_high; the conversion transient loads the code found and converts a zero input
-* (frame 1) and the eight inputs (frames 2 to 9).
-.param code_low=16 code_high=48 code_a=32 code_b=32 search=1
+* One transient, because the co-simulated controller does not survive a reset. Frames 1
+* and 3 measure gain and DAC step at trim codes 16 and 48; the run then stops, the code
+* found is set on the trim word, and frames 6 to 14 convert a zero input and the eight
+* inputs. Frame f, cycle c starts at the rising edge at 200 ns + f us + c 100 ns.
 .param period=100n
 .include $ROOT/benches/fixture.sp
 
@@ -15,66 +15,64 @@ TROCA convert mode: trim search, interstage gain, eight DC inputs and power
 .options klu
 
 * RESET AND MODE
-* Frame f, cycle c starts at the rising edge at 200 ns + f us + c 100 ns.
 vrst rst_n 0 pwl(0 0 150n 0 150.5n {vdd})
 vmode mode 0 0
 
 * TRIM WORD
-* Loaded in cycle 2 of frame 0, and in the search again in cycle 2 of frame 3, whose
-* amplifications the change disturbs.
+* Loaded in cycle 2 of frames 0, 2 and 5. Each bit is the search code's bit from a PWL
+* source, which falls to 0 at 4400n, in series with the found code's bit from a DC
+* source that the search sets while the transient is stopped.
 vload trim_load 0 pwl(0 0 330n 0 330.5n {vdd} 430n {vdd} 430.5n 0
-+ 3330n 0 3330.5n {search*vdd} 3430n {search*vdd} 3430.5n 0)
++ 2330n 0 2330.5n {vdd} 2430n {vdd} 2430.5n 0
++ 5330n 0 5330.5n {vdd} 5430n {vdd} 5430.5n 0)
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
-.param first_a = {search*code_low + (1-search)*code_a}
-.param first_b = {search*code_low + (1-search)*code_b}
-.param second_a = {search*code_high + (1-search)*code_a}
-.param second_b = {search*code_high + (1-search)*code_b}
-vti0 trim_in0 0 pwl(0 {vdd*bit(first_a,0)} 3200n {vdd*bit(first_a,0)}
-+ 3200.5n {vdd*bit(second_a,0)})
-vti1 trim_in1 0 pwl(0 {vdd*bit(first_a,1)} 3200n {vdd*bit(first_a,1)}
-+ 3200.5n {vdd*bit(second_a,1)})
-vti2 trim_in2 0 pwl(0 {vdd*bit(first_a,2)} 3200n {vdd*bit(first_a,2)}
-+ 3200.5n {vdd*bit(second_a,2)})
-vti3 trim_in3 0 pwl(0 {vdd*bit(first_a,3)} 3200n {vdd*bit(first_a,3)}
-+ 3200.5n {vdd*bit(second_a,3)})
-vti4 trim_in4 0 pwl(0 {vdd*bit(first_a,4)} 3200n {vdd*bit(first_a,4)}
-+ 3200.5n {vdd*bit(second_a,4)})
-vti5 trim_in5 0 pwl(0 {vdd*bit(first_a,5)} 3200n {vdd*bit(first_a,5)}
-+ 3200.5n {vdd*bit(second_a,5)})
-vti6 trim_in6 0 pwl(0 {vdd*bit(first_b,0)} 3200n {vdd*bit(first_b,0)}
-+ 3200.5n {vdd*bit(second_b,0)})
-vti7 trim_in7 0 pwl(0 {vdd*bit(first_b,1)} 3200n {vdd*bit(first_b,1)}
-+ 3200.5n {vdd*bit(second_b,1)})
-vti8 trim_in8 0 pwl(0 {vdd*bit(first_b,2)} 3200n {vdd*bit(first_b,2)}
-+ 3200.5n {vdd*bit(second_b,2)})
-vti9 trim_in9 0 pwl(0 {vdd*bit(first_b,3)} 3200n {vdd*bit(first_b,3)}
-+ 3200.5n {vdd*bit(second_b,3)})
-vti10 trim_in10 0 pwl(0 {vdd*bit(first_b,4)} 3200n {vdd*bit(first_b,4)}
-+ 3200.5n {vdd*bit(second_b,4)})
-vti11 trim_in11 0 pwl(0 {vdd*bit(first_b,5)} 3200n {vdd*bit(first_b,5)}
-+ 3200.5n {vdd*bit(second_b,5)})
+.param code_low=16 code_high=48
+vts0 trim_in0 tf0 pwl(0 {vdd*bit(code_low,0)} 2200n {vdd*bit(code_low,0)} 2200.5n {vdd*bit(code_high,0)}
++ 4400n {vdd*bit(code_high,0)} 4400.5n 0)
+vtf0 tf0 0 dc 0
+vts1 trim_in1 tf1 pwl(0 {vdd*bit(code_low,1)} 2200n {vdd*bit(code_low,1)} 2200.5n {vdd*bit(code_high,1)}
++ 4400n {vdd*bit(code_high,1)} 4400.5n 0)
+vtf1 tf1 0 dc 0
+vts2 trim_in2 tf2 pwl(0 {vdd*bit(code_low,2)} 2200n {vdd*bit(code_low,2)} 2200.5n {vdd*bit(code_high,2)}
++ 4400n {vdd*bit(code_high,2)} 4400.5n 0)
+vtf2 tf2 0 dc 0
+vts3 trim_in3 tf3 pwl(0 {vdd*bit(code_low,3)} 2200n {vdd*bit(code_low,3)} 2200.5n {vdd*bit(code_high,3)}
++ 4400n {vdd*bit(code_high,3)} 4400.5n 0)
+vtf3 tf3 0 dc 0
+vts4 trim_in4 tf4 pwl(0 {vdd*bit(code_low,4)} 2200n {vdd*bit(code_low,4)} 2200.5n {vdd*bit(code_high,4)}
++ 4400n {vdd*bit(code_high,4)} 4400.5n 0)
+vtf4 tf4 0 dc 0
+vts5 trim_in5 tf5 pwl(0 {vdd*bit(code_low,5)} 2200n {vdd*bit(code_low,5)} 2200.5n {vdd*bit(code_high,5)}
++ 4400n {vdd*bit(code_high,5)} 4400.5n 0)
+vtf5 tf5 0 dc 0
+vts6 trim_in6 tf6 pwl(0 {vdd*bit(code_low,0)} 2200n {vdd*bit(code_low,0)} 2200.5n {vdd*bit(code_high,0)}
++ 4400n {vdd*bit(code_high,0)} 4400.5n 0)
+vtf6 tf6 0 dc 0
+vts7 trim_in7 tf7 pwl(0 {vdd*bit(code_low,1)} 2200n {vdd*bit(code_low,1)} 2200.5n {vdd*bit(code_high,1)}
++ 4400n {vdd*bit(code_high,1)} 4400.5n 0)
+vtf7 tf7 0 dc 0
+vts8 trim_in8 tf8 pwl(0 {vdd*bit(code_low,2)} 2200n {vdd*bit(code_low,2)} 2200.5n {vdd*bit(code_high,2)}
++ 4400n {vdd*bit(code_high,2)} 4400.5n 0)
+vtf8 tf8 0 dc 0
+vts9 trim_in9 tf9 pwl(0 {vdd*bit(code_low,3)} 2200n {vdd*bit(code_low,3)} 2200.5n {vdd*bit(code_high,3)}
++ 4400n {vdd*bit(code_high,3)} 4400.5n 0)
+vtf9 tf9 0 dc 0
+vts10 trim_in10 tf10 pwl(0 {vdd*bit(code_low,4)} 2200n {vdd*bit(code_low,4)} 2200.5n {vdd*bit(code_high,4)}
++ 4400n {vdd*bit(code_high,4)} 4400.5n 0)
+vtf10 tf10 0 dc 0
+vts11 trim_in11 tf11 pwl(0 {vdd*bit(code_low,5)} 2200n {vdd*bit(code_low,5)} 2200.5n {vdd*bit(code_high,5)}
++ 4400n {vdd*bit(code_high,5)} 4400.5n 0)
+vtf11 tf11 0 dc 0
 
 * INPUT
-* Differential steps through 1 kOhm a side, changed in cycle 5 of the frame before.
+* Differential through 1 kOhm a side, stepped in cycle 5 of the frame before.
 vinc inc 0 0.9
-vins1 ins1 inc pwl(0 {search*0.0617} 1700n {search*0.0617} 1701n {search*-0.10355}
-+ 2700n {search*-0.10355} 2701n {search*0} 3700n {search*0} 3701n {search*0.0617}
-+ 4700n {search*0.0617} 4701n {search*-0.10355})
-vins2 inp_source ins1 pwl(0 {(1-search)*0} 1700n {(1-search)*0} 1701n {(1-search)*-0.225}
-+ 2700n {(1-search)*-0.225} 2701n {(1-search)*-0.155} 3700n {(1-search)*-0.155}
-+ 3701n {(1-search)*-0.085} 4700n {(1-search)*-0.085} 4701n {(1-search)*-0.02}
-+ 5700n {(1-search)*-0.02} 5701n {(1-search)*0.03} 6700n {(1-search)*0.03}
-+ 6701n {(1-search)*0.095} 7700n {(1-search)*0.095} 7701n {(1-search)*0.165}
-+ 8700n {(1-search)*0.165} 8701n {(1-search)*0.225})
-vind1 inc ind1 pwl(0 {search*0.0617} 1700n {search*0.0617} 1701n {search*-0.10355}
-+ 2700n {search*-0.10355} 2701n {search*0} 3700n {search*0} 3701n {search*0.0617}
-+ 4700n {search*0.0617} 4701n {search*-0.10355})
-vind2 ind1 inn_source pwl(0 {(1-search)*0} 1700n {(1-search)*0} 1701n {(1-search)*-0.225}
-+ 2700n {(1-search)*-0.225} 2701n {(1-search)*-0.155} 3700n {(1-search)*-0.155}
-+ 3701n {(1-search)*-0.085} 4700n {(1-search)*-0.085} 4701n {(1-search)*-0.02}
-+ 5700n {(1-search)*-0.02} 5701n {(1-search)*0.03} 6700n {(1-search)*0.03}
-+ 6701n {(1-search)*0.095} 7700n {(1-search)*0.095} 7701n {(1-search)*0.165}
-+ 8700n {(1-search)*0.165} 8701n {(1-search)*0.225})
+vinh inp_source inc pwl(0 0.15655 4700n 0.15655 4701n 0 6700n 0 6701n -0.225 7700n -0.225 7701n -0.155
++ 8700n -0.155 8701n -0.085 9700n -0.085 9701n -0.02 10700n -0.02 10701n 0.03
++ 11700n 0.03 11701n 0.095 12700n 0.095 12701n 0.165 13700n 0.165 13701n 0.225)
+vinl inc inn_source pwl(0 0.15655 4700n 0.15655 4701n 0 6700n 0 6701n -0.225 7700n -0.225 7701n -0.155
++ 8700n -0.155 8701n -0.085 9700n -0.085 9701n -0.02 10700n -0.02 10701n 0.03
++ 11700n 0.03 11701n 0.095 12700n 0.095 12701n 0.165 13700n 0.165 13701n 0.225)
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
@@ -95,19 +93,30 @@ save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn)
 + v(a_hi) v(a_lo) v(b_hi) v(b_lo) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(code7) v(code8) i(vvdd) i(vrefp) i(vrefn) i(vvcm) v(vinp) v(vinn)
 let failures = 0
-
-* Each amplification of the free-running loop gives out = G in - D VD + offset, with
-* in and out read at the ends of the two stages' amplify phases and D from the stage's
-* comparators. A least-squares fit over a run of frames gives G and VD of each stage.
-* A's amplification in cycle 1 takes the input, read at the MDAC's input pins.
+let code_low = 16
+let code_high = 48
+let vdd_level = 0
 
 * SEARCH
-tran 1n 6.2u
-* Vref as the DAC switches see it, at the ends of A's amplify phases in frames 1 to 5
+stop when time = 4300n
+tran 1n 15350n
+
+* Each amplification of the loop gives out = G in - D VD + offset, with in and out read
+* at the ends of the two stages' amplify phases and D from the stage's comparators. A
+* least-squares fit over a frame gives G and VD of each stage. A's amplification in
+* cycle 1 takes the input, read at the MDAC's input pins.
+let vi = v(vinp) - v(vinn)
+let va = v(xloop.aoutp) - v(xloop.aoutn)
+let vb = v(xloop.boutp) - v(xloop.boutn)
 let vr = v(refp) - v(refn)
+let da = (v(a_hi) gt 0.9) + (v(a_lo) gt 0.9) - 1
+let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
+let vdd_level = v(vdd)[length(v(vdd)) - 1]
+
+* Vref as the DAC switches see it, at the ends of A's amplify phases in frames 1 to 3
 let vref = 0
 let f = 1
-while f < 6
+while f < 4
   let c = 1
   while c < 10
     let level = -10
@@ -116,24 +125,21 @@ while f < 6
     if level lt -5
       let failures = failures + 1
     end
-    let vref = vref + level / 45
+    let vref = vref + level / 27
     let c = c + 1
   end
   let f = f + 1
 end
 echo "vref_v = $&vref"
+
 let ratio = vector(4)
 let search_step = 0
 while search_step < 2
-  let first_frame = 1 + 3 * search_step
-  let frames = 2
-  let vi = v(vinp) - v(vinn)
-  let va = v(xloop.aoutp) - v(xloop.aoutn)
-  let vb = v(xloop.boutp) - v(xloop.boutn)
-  let da = (v(a_hi) gt 0.9) + (v(a_lo) gt 0.9) - 1
-  let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
+  let frame = 1 + 2 * search_step
   let stage = 0
   while stage < 2
+    let first = frame
+    let last = frame + 1
     let n = 0
     let sx = 0
     let sd = 0
@@ -143,12 +149,11 @@ while search_step < 2
     let sdd = 0
     let sxy = 0
     let sdy = 0
-    let syy = 0
-    let f = 0
-    while f < frames
+    let f = first
+    while f < last
       let c = 1
       while c < 11
-        let t = 200n + (first_frame + f) * 1u + c * 100n
+        let t = 200n + f * 1u + c * 100n
         let level = -10
         if stage eq 0
           let at = t - 1n
@@ -192,11 +197,11 @@ while search_step < 2
         let sdd = sdd + d * d
         let sxy = sxy + x * y
         let sdy = sdy + d * y
-        let syy = syy + y * y
         let c = c + 1
       end
       let f = f + 1
     end
+
 * normal equations for G, -VD and the offset, by Cramer's rule
     let det = sxx * (sdd * n - sd * sd) - sxd * (sxd * n - sd * sx) + sx * (sxd * sd - sdd * sx)
     if abs(det) lt 1e-6
@@ -221,13 +226,20 @@ let load_a = load_a * (load_a gt 0) - (load_a - 63) * (load_a gt 63)
 let load_b = load_b * (load_b gt 0) - (load_b - 63) * (load_b gt 63)
 echo "trim_code_a = $&load_a"
 echo "trim_code_b = $&load_b"
+echo "found codes $&found_a $&found_b"
+
+* set the found code on the trim word and go on
+let k = 0
+while k < 12
+  let code = load_a * (k lt 6) + load_b * (k ge 6)
+  let b = k - 6 * (k ge 6)
+  let level = vdd_level * (floor(code / 2^b) - 2 * floor(code / 2^(b + 1)))
+  alter vtf$&k dc = $&level
+  let k = k + 1
+end
+resume
 
 * CONVERSION
-alterparam search=0
-alterparam code_a=$&load_a
-alterparam code_b=$&load_b
-reset
-tran 1n 10.2u
 let vi = v(vinp) - v(vinn)
 let va = v(xloop.aoutp) - v(xloop.aoutn)
 let vb = v(xloop.boutp) - v(xloop.boutn)
@@ -237,78 +249,83 @@ let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
 * gain after trim, over the nine conversion frames
 let stage = 0
 while stage < 2
-  let n = 0
-  let sx = 0
-  let sd = 0
-  let sy = 0
-  let sxx = 0
-  let sxd = 0
-  let sdd = 0
-  let sxy = 0
-  let sdy = 0
-  let f = 1
-  while f < 10
-    let c = 1
-    while c < 11
-      let t = 200n + f * 1u + c * 100n
-      let level = -10
-      if stage eq 0
-        let at = t - 1n
-        if c eq 1
-          meas tran level find vi at=$&at
+    let first = 6
+    let last = 15
+    let n = 0
+    let sx = 0
+    let sd = 0
+    let sy = 0
+    let sxx = 0
+    let sxd = 0
+    let sdd = 0
+    let sxy = 0
+    let sdy = 0
+    let f = first
+    while f < last
+      let c = 1
+      while c < 11
+        let t = 200n + f * 1u + c * 100n
+        let level = -10
+        if stage eq 0
+          let at = t - 1n
+          if c eq 1
+            meas tran level find vi at=$&at
+          else
+            meas tran level find vb at=$&at
+          end
         else
+          let at = t + 49n
+          meas tran level find va at=$&at
+        end
+        let x = level
+        let level = -10
+        if stage eq 0
+          let at = t + 49n
+          meas tran level find va at=$&at
+        else
+          let at = t + 99n
           meas tran level find vb at=$&at
         end
-      else
-        let at = t + 49n
-        meas tran level find va at=$&at
+        let y = level
+        let level = -10
+        if stage eq 0
+          let at = t + 45n
+          meas tran level find da at=$&at
+        else
+          let at = t + 95n
+          meas tran level find db at=$&at
+        end
+        if level lt -5
+          let failures = failures + 1
+        end
+        let d = level
+        let n = n + 1
+        let sx = sx + x
+        let sd = sd + d
+        let sy = sy + y
+        let sxx = sxx + x * x
+        let sxd = sxd + x * d
+        let sdd = sdd + d * d
+        let sxy = sxy + x * y
+        let sdy = sdy + d * y
+        let c = c + 1
       end
-      let x = level
-      let level = -10
-      if stage eq 0
-        let at = t + 49n
-        meas tran level find va at=$&at
-      else
-        let at = t + 99n
-        meas tran level find vb at=$&at
-      end
-      let y = level
-      let level = -10
-      if stage eq 0
-        let at = t + 45n
-        meas tran level find da at=$&at
-      else
-        let at = t + 95n
-        meas tran level find db at=$&at
-      end
-      if level lt -5
-        let failures = failures + 1
-      end
-      let d = level
-      let n = n + 1
-      let sx = sx + x
-      let sd = sd + d
-      let sy = sy + y
-      let sxx = sxx + x * x
-      let sxd = sxd + x * d
-      let sdd = sdd + d * d
-      let sxy = sxy + x * y
-      let sdy = sdy + d * y
-      let c = c + 1
+      let f = f + 1
     end
-    let f = f + 1
-  end
-  let det = sxx * (sdd * n - sd * sd) - sxd * (sxd * n - sd * sx) + sx * (sxd * sd - sdd * sx)
-  if abs(det) lt 1e-6
-    echo "ERROR: the fit of stage $&stage has no spread of decisions"
-    let det = 1
-  end
-  let gain = (sxy * (sdd * n - sd * sd) - sxd * (sdy * n - sd * sy) + sx * (sdy * sd - sdd * sy)) / det
-  echo "gain = $&gain"
+
+* normal equations for G, -VD and the offset, by Cramer's rule
+    let det = sxx * (sdd * n - sd * sd) - sxd * (sxd * n - sd * sx) + sx * (sxd * sd - sdd * sx)
+    if abs(det) lt 1e-6
+      echo "ERROR: the fit of stage $&stage has no spread of decisions"
+      let det = 1
+    end
+    let gain = (sxy * (sdd * n - sd * sd) - sxd * (sdy * n - sd * sy) + sx * (sdy * sd - sdd * sy)) / det
+    let step = -(sxx * (sdy * n - sd * sy) - sxy * (sxd * n - sd * sx) + sx * (sxd * sy - sdy * sx)) / det
+    echo "gain = $&gain"
   let stage = stage + 1
 end
 
-* codes of frames 1 to 9, read in cycle 7; D1 against the input's zone in cycle 1
+* codes of frames 6 to 14, read in cycle 7; D1 against the input's zone in cycle 1
 let codev = 0
 let b = 0
 while b < 9
@@ -321,14 +338,14 @@ let d1_errors = 0
 let f = 0
 while f < 9
   let level = -10
-  let t = 1900n + f * 1u
+  let t = 6900n + f * 1u
   meas tran level find codev at=$&t
   if level lt -5
     let failures = failures + 1
   end
   let codes[f] = level
   let level = -10
-  let t = 1345n + f * 1u
+  let t = 6345n + f * 1u
   meas tran level find da at=$&t
   if level lt -5
     let failures = failures + 1
@@ -356,12 +373,15 @@ echo "d1_errors = $&d1_errors"
 * power over the nine conversion frames, every supply and reference pin
 let p_pins = -(v(vdd) * i(vvdd) + v(refp) * i(vrefp) + v(refn) * i(vrefn) + v(vcm) * i(vvcm))
 let level = -10
-meas tran level avg p_pins from=1200n to=10200n
+meas tran level avg p_pins from=6200n to=15200n
 if level lt -5
   let failures = failures + 1
 end
 let power = level * 1000
 echo "power_mw = $&power"
+if failures gt 0
+  echo "ERROR: $&failures measures found nothing"
+end
 echo "measure_failures = $&failures"
 .endc
 .end

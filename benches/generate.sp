@@ -13,10 +13,10 @@ TROCA generate mode: seed in convert mode, then 100 cycles of the closed loop
 .options klu
 
 * CLOCK, RESET AND MODE
-* Cycle c starts at the rising edge at 200 ns + c 100 ns. Two convert frames run
-* first, and generate mode is asked for ahead of cycle 20.
+* Cycle c starts at the rising edge at 200 ns + c 100 ns. One convert frame runs
+* first, and generate mode is asked for ahead of cycle 10.
 vrst rst_n 0 pwl(0 0 150n 0 150.5n {vdd})
-vmode mode 0 pwl(0 0 2130n 0 2130.5n {vdd})
+vmode mode 0 pwl(0 0 1130n 0 1130.5n {vdd})
 vload trim_load 0 0
 vti0 trim_in0 0 0
 vti1 trim_in1 0 0
@@ -53,7 +53,7 @@ xloop vdd 0 clk vinp vinn refp refn vcm sel_in cal_a cal_b cal_pol
 .control
 save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn)
 + v(a_hi) v(a_lo) v(b_hi) v(b_lo) v(sel_in) v(escape)
-tran 1n 12.6u
+tran 1n 11.6u
 let failures = 0
 let va = v(xloop.aoutp) - v(xloop.aoutn)
 let vb = v(xloop.boutp) - v(xloop.boutn)
@@ -62,7 +62,7 @@ let raw_b = (v(b_hi) gt 0.9) ne (v(b_lo) gt 0.9)
 
 * the seed cycle is the one whose rising edge ends sel_in after the mode change
 let level = -10
-meas tran level when v(sel_in)=0.9 fall=1 from=2130n
+meas tran level when v(sel_in)=0.9 fall=1 from=1130n
 if level lt -5
   let failures = failures + 1
 end
@@ -120,7 +120,7 @@ let ones_fraction = ones / 200
 echo "ones_fraction = $&ones_fraction"
 echo "rail_cycles = $&rail_cycles"
 let level = -10
-meas tran level integ v(escape) from=2130n to=12.6u
+meas tran level integ v(escape) from=1130n to=11.6u
 if level lt -5
   let failures = failures + 1
 end

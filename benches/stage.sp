@@ -72,13 +72,18 @@ xbtb2 trim_b2_source 0 0 vdd vdd trim_b2 sky130_fd_sc_hd__buf_2
 xbtb1 trim_b1_source 0 0 vdd vdd trim_b1 sky130_fd_sc_hd__buf_2
 xbtb0 trim_b0_source 0 0 vdd vdd trim_b0 sky130_fd_sc_hd__buf_2
 
+* MISMATCH FLAG
+* 1 in a mismatch sample, which needs only the gain after trim; the quarter-rate run
+* for the settling error is left to the corner runs.
+vmismatch mismatch_flag 0 {MC_MM_SWITCH}
+
 * LOOP
 xloop vdd 0 clk vinp vinn refp refn vcm sel_in cal_a cal_b cal_pol
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + a_hi a_lo b_hi b_lo troca_loop
 
 .control
-save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn)
+save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn) v(mismatch_flag)
 + v(vinp) v(vinn) v(a_hi) v(a_lo) v(b_hi) v(b_lo)
 let failures = 0
 let codes_a = vector(4)
@@ -94,7 +99,8 @@ let vref = 0.5
 * Runs 0 and 1 search at codes 16 and 32 and take the calibration residues there, run 2
 * loads the code found, and run 3 repeats code 32 at a quarter of the clock rate.
 let run = 0
-while run < 4
+let runs = 4
+while run < runs
   if run gt 0
     let this_a = codes_a[run]
     let this_b = codes_b[run]
@@ -108,6 +114,9 @@ while run < 4
   let p = 100n + 300n * (run eq 3)
   let stop = 13.2 * p + 8 * p * (run lt 2)
   tran 1n $&stop
+  if run eq 0
+    let runs = 4 - (v(mismatch_flag)[0] gt 0.5)
+  end
   let vi = v(vinp) - v(vinn)
   let va = v(xloop.aoutp) - v(xloop.aoutn)
   let vb = v(xloop.boutp) - v(xloop.boutn)
@@ -249,10 +258,12 @@ echo "gain = $&g"
 let g = gains[5]
 echo "gain = $&g"
 
-let settling = 100 * (gains[6] - gains[2]) / gains[6]
-echo "settling_error_pct = $&settling"
-let settling = 100 * (gains[7] - gains[3]) / gains[7]
-echo "settling_error_pct = $&settling"
+if runs eq 4
+  let settling = 100 * (gains[6] - gains[2]) / gains[6]
+  echo "settling_error_pct = $&settling"
+  let settling = 100 * (gains[7] - gains[3]) / gains[7]
+  echo "settling_error_pct = $&settling"
+end
 
 * calibration residue against m Vref from the measured gain and DAC step, m = Cs/Cf - 1
 let k = 0

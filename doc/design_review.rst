@@ -58,9 +58,9 @@ come from a second reading of the plan and the specification.
        The controller reseeds stage A with one calibration-configuration
        sample and pulses escape.
      - generate bench (generate_ones, generate_rail); `make escape-check`,
-       which seeds at 1.1 times full scale and at full scale (result in
-       doc/escape.md); controller testbench cases +1 +1 and -1 -1 with the
-       reseed.
+       which seeds at 1.1 times full scale and at full scale (recorded in
+       Generate mode seeded beyond the invariant interval); controller
+       testbench cases +1 +1 and -1 -1 with the reseed.
    * - R5
      - With the phases held, the SC CMFB's control node has no DC path, and a
        fixed voltage on it leaves the output common mode far from vcm.
@@ -105,8 +105,8 @@ come from a second reading of the plan and the specification.
      - minor
      - Circuit and layout faults aim at short benches; run times are
        measured.
-     - run times in doc/datasheet.md from a full sign-off run. The faults
-       come later (signoff/pending).
+     - run times in the datasheet, section Run times, from a full sign-off
+       run. The faults come later (signoff/pending).
    * - M3
      - The trim could only add to Cf.
      - minor

@@ -26,6 +26,7 @@ module troca_ctrl_tb;
   int cycle = -1;
   int passed = 0;
   int failed = 0;
+  int unknown_outputs = 0;              // cycles with an unknown output after reset
 
   task automatic check(input bit condition, input string what);
     if (condition) passed++;
@@ -93,6 +94,7 @@ module troca_ctrl_tb;
     // Reduction XOR in place of $isunknown, which misreads known vectors in Icarus here.
     outputs = {sel_in, cal_a, cal_b, cal_pol, trim_a, trim_b, code,
                code_valid, rnd_bit, rnd_valid, cal_done, escape};
+    if ((^outputs) === 1'bx) unknown_outputs++;
     check((^outputs) !== 1'bx, $sformatf("an output is unknown: %b", outputs));
     check(!cal_b && !cal_pol, "cal_b or cal_pol asserted");
   endtask
@@ -295,6 +297,8 @@ module troca_ctrl_tb;
     rst_n = 1'b0;
     #1 check(trim_a == 6'd32 && trim_b == 6'd32 && !cal_done && !sel_in, "asynchronous reset");
 
+    $display("unit_failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "troca_ctrl_tb failed");
     $finish;

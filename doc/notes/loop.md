@@ -14,3 +14,18 @@
 - Seen: at tt the stage bench loaded codes 34 to 36, the gain after trim was 1.9962 to 1.9972, and the calibration residues placed m = 0 near code 33.
 - Cause: the trim formula took Vref as the average of v(refp) - v(refn) over the run, which includes the dips while the DAC switches draw charge, so it read about 0.04 % low and moved m by about one step.
 - Fix: Vref is read at the end of each amplify phase, where the DAC switches have settled, as the MDAC sees it.
+
+## Open: calibration residue and the trim formula differ by one step
+- Seen: at tt the charge-redistribution residues of both stages (codes 16 and 32, both arrangements) place m = 0 at code 33.0, while Vref G / VD - 1 places it near code 34. The residues sit 0.34 to 0.49 mV below m Vref from the measured gain and DAC step, about 0.09 % of Vref.
+- Tried: strobing the comparators on the fall of ps instead of pse, in case their kick on selp reached the sampled charge. The difference stayed the same (0.34 to 0.49 mV), so the kick is not the cause, and the strobe stays on pse.
+- The own row cal_check holds the two within 1 mV, which still catches a wiring fault in the calibration arrangement (about 16 mV). The cause of the remaining 0.09 % is not found yet.
+
+## Controller lost after a reset
+- Seen: the convert bench's conversion transient, run after `alterparam` and `reset` to load the found trim code, printed "mismatched XSPICE/co-simulator input counts: 20/0", and the controller no longer answered.
+- Cause: ngspice's reset tears down the d_cosim instance and the Icarus image does not come back with its ports.
+- Fix: the convert bench runs one transient. It stops after the search frames, the found code is set with `alter` on DC sources in series with the trim word's search sources, and the run resumes to load it through trim_load and convert. Benches without the controller keep using `alterparam` and `reset`.
+
+## Controller benches run at half speed
+- Seen: with the controller's bridges in the deck, the loop takes about 2.4 times as many time points (8,250 against 3,415 for 1.3 us), and the convert and generate benches run near 150 s a microsecond.
+- Cause: the presence of any XSPICE event-driven instance changes ngspice's time stepping. A single adc_bridge on a static node gave the same increase, and neither the bridges' delays nor the comparator inputs made a difference.
+- Fix: none found. The convert bench was shortened to 15.4 us by fitting gain and DAC step over whole frames of the free-running loop, and the stage bench, which needs no controller, carries the mismatch samples.

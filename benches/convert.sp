@@ -332,7 +332,17 @@ while b < 9
   let codev = codev + (v(code$&b) gt 0.9) * 2^b
   let b = b + 1
 end
-compose inputs values 0 -0.45 -0.31 -0.17 -0.04 0.06 0.19 0.33 0.45
+* compose would read "0 -0.45" as one difference, so the inputs are set one by one
+let inputs = vector(9)
+let inputs[0] = 0
+let inputs[1] = -0.45
+let inputs[2] = -0.31
+let inputs[3] = -0.17
+let inputs[4] = -0.04
+let inputs[5] = 0.06
+let inputs[6] = 0.19
+let inputs[7] = 0.33
+let inputs[8] = 0.45
 let codes = vector(9)
 let d1_errors = 0
 let f = 0

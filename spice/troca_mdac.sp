@@ -1,6 +1,6 @@
 * Transmission gate for every signal switch of the stage. lvt on both halves, because
 * at 1.62 V and -40 C a standard-threshold gate is nearly off near 0.9 V. 8/16 um keeps
-* Ron at 1.45 kOhm worst case at ss_cold over 0.65 to 1.15 V.
+* Ron at 1.52 kOhm worst case at ss_cold over 0.65 to 1.15 V (switch bench).
 .subckt troca_mdac_switch a b on onb vdd vss
 xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -31,21 +31,21 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the sign-off run of 2026-12-20 (schematic netlists with estimated wire loads, all four corners). That run's convert benches were stopped for a fault in the deck and are not in it. The convert bench, rerun at each corner on the same day, gave codes within 0 LSB at tt and ss_hot and 1 LSB at ff_cold, gains after trim of 1.9971 to 1.9999 at those corners, and 1.39 mW at tt. At ss_cold its trim search ran before the loop had started and the row misses (see signoff/pending). Every unmet row and every part not built yet is listed in signoff/pending.
+The table below is signoff's spec/table.md from the .ci/run of 2026-12-20 on a clean clone (schematic netlists with estimated wire loads, all four corners, verdict SIGNOFF OPEN). Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Convert mode, eight DC inputs, error after zero-code subtraction, at typical (transistors) | at most 2 |  | LSB |  |  |  | not measured |
+| Convert mode, eight DC inputs, error after zero-code subtraction, at typical (transistors) | at most 2 | 5.6843e-14 | LSB | tt | 0 | 5.6843e-14 | met on the schematic |
 | Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.47 |  | tt | 0.47 | 0.47 | met on the schematic |
-| Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 |  |  |  |  |  | not measured |
+| Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 | 1.9655 |  | ss_cold | 1.9655 | 1.9999 | missed on the schematic |
 | Interstage gain after trim, single-stage bench, 10 fixed-seed mismatch samples (transistors) | at least 1.996, at most 2.004 | 1.9969 |  | tt sample 8 | 1.9969 | 1.999 | met on the schematic |
-| Convert mode, eight DC inputs across 90 % of full scale, error after zero-code subtraction (transistors) | at most 2 |  | LSB |  |  |  | not measured |
+| Convert mode, eight DC inputs across 90 % of full scale, error after zero-code subtraction (transistors) | at most 2 | 3 | LSB | ss_cold | 0 | 3 | missed on the schematic |
 | Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.4 |  | ss_hot | 0.4 | 0.565 | met on the schematic |
 | Generate mode, longest run of cycles with a stage output at a rail (transistors) | at most 8 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | OTA differential loop phase margin, amplify phase with its real load (transistors) | at least 55 | 69.776 | deg | ff_cold | 69.776 | 84.561 | met on the schematic |
 | OTA common-mode feedback loop phase margin, amplify phase (transistors) | at least 45 | 91.788 | deg | ff_cold | 91.788 | 98.351 | met on the schematic |
 | Bias reference start-up, supply ramp to half the design current (transistors) | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 |  | mW |  |  |  | not measured |
+| Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 | 1.3902 | mW | tt | 1.3902 | 1.3902 | met on the schematic |
 | Start-up calibration done after reset release (model) | at most 400 |  | cycles |  |  |  | not measured |
 | Decimated random stream over 2^20 bits, magnitude of bias from one half (model) | at most 0.002 |  |  |  |  |  | not measured |
 | Decimated random stream over 2^20 bits, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 |  |  |  |  |  | not measured |
@@ -63,7 +63,7 @@ The table below is signoff's spec/table.md from the sign-off run of 2026-12-20 (
 | Stage A calibration residue in one arrangement at code 22, near +5 mV and never a reference step (transistors) | at least 2.5, at most 8.5 | 4.4198 | mV | ss_cold | 4.4198 | 6.1012 | met on the schematic |
 | OTA output common mode less vcm at the amplify-phase operating point (transistors) | at least -10, at most 10 | -0.39097 | mV | ss_hot | -0.39097 | -0.0004801 | met on the schematic |
 | The same on the common-mode loop bench (transistors) | at least -10, at most 10 | -0.39097 | mV | ss_hot | -0.39097 | -0.0003045 | met on the schematic |
-| Conversion frames whose first decision disagrees with the input's zone (transistors) | at most 0 |  | frames |  |  |  | not measured |
+| Conversion frames whose first decision disagrees with the input's zone (transistors) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 | Comparator decision time at 5 mV overdrive, the budget set at ss_cold (transistors) | at most 1.5 | 2.1119 | ns | ss_hot | 0.95269 | 2.1119 | missed on the schematic |
 | Non-overlap between p1 and p2 (transistors) | at least 0.8, at most 3 | 1.042 | ns | ff_cold | 1.042 | 2.306 | met on the schematic |
 | Lead of p1e and p2e falling before p1 and p2 (transistors) | at least 0.3 | 0.40902 | ns | ff_cold | 0.40902 | 0.94554 | met on the schematic |

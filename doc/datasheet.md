@@ -28,14 +28,14 @@ Until the start-up calibration is built, the trim codes are loaded through trim_
 
 ## Results
 
-Figures from the sign-off run of 2026-12-20 and, for convert, from the convert bench run at each corner on the same day. All are on the schematic netlists.
+Figures from the .ci/run of 2026-12-20 on a clean clone, on the schematic netlists.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Interstage gain after trim, stage A / B (convert) | 1.9980 / 1.9977 | 1.9972 / 1.9971 | 1.9655 / 1.9786 | 1.9999 / 1.9985 | 1.996 to 2.004 |
 | Largest code error of the eight DC inputs (LSB) | 0 | 0 | 3 | 1 | 2 |
 | Interstage gain over 10 mismatch samples (stage bench) | 1.9969 to 1.9990 | | | | 1.996 to 2.004 |
-| Raw fraction of ones over 100 cycles | 0.47 | 0.40 | 0.565 | within 0.40 to 0.565 | 0.38 to 0.62 |
+| Raw fraction of ones over 100 cycles | 0.47 | 0.40 | 0.565 | 0.495 | 0.38 to 0.62 |
 | Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
 | OTA phase margin (deg) | 73.8 | 81.2 | 84.6 | 69.8 | 55 |
 | OTA DC gain (dB) | 78.7 | 76.2 | 77.0 | 78.7 | 72 (budget) |
@@ -47,27 +47,27 @@ Figures from the sign-off run of 2026-12-20 and, for convert, from the convert b
 | Switch resistance, worst over 0.65 to 1.15 V (Ohm) | 473 | 765 | 1517 | 192 | 2000 |
 | Power in convert mode (mW) | 1.39 | 1.28 | 0.88 | 1.60 | 5 at tt |
 
-At ss_cold the convert bench's trim search measured its first code before the loop had started and loaded codes 63 and 48. The stage bench, whose search starts later, finds code 31 there. The ff_cold fraction of ones lies inside the range of the other corners, as the sign-off table gives only the worst case.
+At ss_cold the convert bench's trim search measured its first code before the loop had started and loaded codes 63 and 48. The stage bench, whose search starts later, finds code 31 there.
 
 The input-referred noise of the OTA in the amplify phase, from .noise, is 199 uV rms at tt (175 to 247 uV over the corners). ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
 
 ## Run times
 
-Wall time of each bench run in the sign-off run of 2026-12-20, which ran six simulations at a time on 8 cores next to other simulations, so the times are upper bounds. The convert runs were stopped after about 13 minutes; the convert bench run alone at each corner took 40 to 60 minutes.
+Wall time of each bench run in the .ci/run of 2026-12-20 on 8 cores (from scripts/runtimes.tcl on its output folder). The spec check took 64.5 minutes and the whole CI run about 67.
 
 | Bench | Runs | Longest run (min) |
 |---|---|---|
-| cal_residue | 4 | 2.1 |
-| clockgen | 4 | 0.2 |
+| cal_residue | 4 | 2.2 |
+| clockgen | 4 | 0.3 |
 | cm_loop | 4 | 0.0 |
-| comparator | 4 | 0.8 |
-| convert | 4 | 40 to 60 (separate runs) |
+| comparator | 4 | 0.9 |
+| convert | 4 | 45.7 |
 | ctrl_cosim | 4 | 0.1 |
-| generate | 4 | 40.8 |
+| generate | 4 | 35.9 |
 | logic | 1 | 0.0 |
 | ota_loop | 4 | 0.0 |
-| stage | 14 | 12.1 |
-| startup | 4 | 0.1 |
-| switch | 4 | 0.4 |
+| stage | 14 | 13.2 |
+| startup | 4 | 0.0 |
+| switch | 4 | 0.2 |
 
-The sign-off run took 70 minutes. The benches that carry the co-simulated controller run at about half the speed of the others, as noted in the loop design notes, and they set the length of a CI run (near an hour rather than the 30 minutes aimed at).
+The benches that carry the co-simulated controller (convert and generate) run at about half the speed of the others, as noted in the loop design notes, and they set the length of a CI run (about an hour rather than the 30 minutes aimed at).

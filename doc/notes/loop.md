@@ -29,3 +29,8 @@
 - Seen: with the controller's bridges in the deck, the loop takes about 2.4 times as many time points (8,250 against 3,415 for 1.3 us), and the convert and generate benches run near 150 s a microsecond.
 - Cause: the presence of any XSPICE event-driven instance changes ngspice's time stepping. A single adc_bridge on a static node gave the same increase, and neither the bridges' delays nor the comparator inputs made a difference.
 - Fix: none found. The convert bench was shortened to 15.4 us by fitting gain and DAC step over whole frames of the free-running loop, and the stage bench, which needs no controller, carries the mismatch samples.
+
+## Open: trim search too early at ss_cold
+- Seen: at ss_cold the convert bench's first search frame (frame 1, code 16) fitted gains of 1.03 and 0.91, so the bench loaded codes 63 and 48 and the gain after trim came out at 1.9655 and 1.9786. The second search frame (frame 3, code 48) fitted normal gains (1.9783 and 1.9791), and the stage bench, which fits from its fifth cycle with the trim set from the start, finds code 31 there.
+- Cause: the loop had not settled by frame 1 at ss_cold. With the controller's event-driven instances ngspice takes its operating point by another algorithm, and the deck started from a state in which the reference sources carried 1 mA. What was still moving in frame 1 was not saved, so the slow node is not identified yet.
+- Fix to try: one more warm-up frame ahead of the search, and a check on the fit's residual that voids a search frame whose points do not fit a straight line.

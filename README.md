@@ -31,7 +31,7 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the .ci/run of 2026-12-20 on a clean clone (schematic netlists with estimated wire loads, all four corners, verdict SIGNOFF OPEN). Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
+The table below is signoff's spec/table.md from the .ci/run of 2026-12-20 on a clean clone (schematic netlists with estimated wire loads, all four corners, verdict SIGNOFF OPEN). The cal_check row was judged there against 1 mV; its own limit is 0.5 mV, and the row is shown here against that limit with the same figures. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The table below is signoff's spec/table.md from the .ci/run of 2026-12-20 on a c
 | Controller hold slack at slow and fast corners, 5 % derate (layout) | at least 0 |  | ns |  |  |  | not measured |
 | Signal switch resistance over 0.65 to 1.15 V, the phase-margin budget's 2 kOhm (transistors) | at most 2000 | 1517.1 | Ohm | ss_cold | 191.52 | 1517.1 | met on the schematic |
 | Gain at 10 MHz against a quarter-rate clock, trim code 32, the OTA settling budget (transistors) | at least -0.02, at most 0.02 | 0.15851 | % | ss_cold | -0.021239 | 0.15851 | missed on the schematic |
-| Calibration residue of each stage at codes 16 and 32 against m Vref from the measured gain and DAC step (transistors) | at most 1 | 0.50747 | mV | tt | 0.007669 | 0.50747 | met on the schematic |
+| Calibration residue of each stage at codes 16 and 32 against m Vref from the measured gain and DAC step (transistors) | at most 0.5 | 0.50747 | mV | tt | 0.007669 | 0.50747 | missed on the schematic |
 | Stage A calibration residue in one arrangement at code 22, near +5 mV and never a reference step (transistors) | at least 2.5, at most 8.5 | 4.4198 | mV | ss_cold | 4.4198 | 6.1012 | met on the schematic |
 | OTA output common mode less vcm at the amplify-phase operating point (transistors) | at least -10, at most 10 | -0.39097 | mV | ss_hot | -0.39097 | -0.0004801 | met on the schematic |
 | The same on the common-mode loop bench (transistors) | at least -10, at most 10 | -0.39097 | mV | ss_hot | -0.39097 | -0.0003045 | met on the schematic |

@@ -18,7 +18,7 @@
 ## Open: calibration residue and the trim formula differ by one step
 - Seen: at tt the charge-redistribution residues of both stages (codes 16 and 32, both arrangements) place m = 0 at code 33.0, while Vref G / VD - 1 places it near code 34. The residues sit 0.34 to 0.49 mV below m Vref from the measured gain and DAC step, about 0.09 % of Vref.
 - Tried: strobing the comparators on the fall of ps instead of pse, in case their kick on selp reached the sampled charge. The difference stayed the same (0.34 to 0.49 mV), so the kick is not the cause, and the strobe stays on pse.
-- The own row cal_check holds the two within 1 mV, which still catches a wiring fault in the calibration arrangement (about 16 mV). The cause of the remaining 0.09 % is not found yet.
+- The own row cal_check holds the two within 0.5 mV and misses at tt (0.507 mV), so it stands in signoff/pending. The cause of the remaining 0.09 % is not found yet.
 
 ## Controller lost after a reset
 - Seen: the convert bench's conversion transient, run after `alterparam` and `reset` to load the found trim code, printed "mismatched XSPICE/co-simulator input counts: 20/0", and the controller no longer answered.

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/troca_ctrl_cosim.vvp
 LOGIC_TB := build/troca_ctrl_tb.vvp
 
-.PHONY: all cosim convert escape-check logic-test signoff test clean
+.PHONY: all cosim convert crossings escape-check layout logic-test plots signoff test clean
 
 all: cosim
 
@@ -21,6 +21,28 @@ $(LOGIC_TB): rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv
 logic-test: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
 
+# LAYOUT
+# Each drawn block is one Magic script that writes its GDS into the folder it runs in.
+# Magic exits with 0 after a script error, so the old GDS goes first and its absence
+# stops the build.
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := troca_ota troca_mdac
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1
+	test -s $@
+
+# PICTURES OF THE DRAWN BLOCKS FOR THE DATASHEET
+PYTHON_EXE ?= python3
+
+plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png; done
+
 # MAIN JOB
 convert: cosim
 	$(SIGNOFF) sim signoff/troca.toml convert --corner tt
@@ -29,8 +51,12 @@ convert: cosim
 escape-check: cosim
 	$(SIGNOFF) sim signoff/troca.toml generate --corner tt --at seed=0.55,0.5 --out build/escape
 
+# CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
+crossings:
+	tclsh scripts/crossings.tcl
+
 # SIGN-OFF
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: logic-test signoff

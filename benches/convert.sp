@@ -5,10 +5,12 @@ TROCA convert mode: trim search, interstage gain, eight DC inputs and power
 .include $ROOT/spice/troca_loop.sp
 
 * One transient, because the co-simulated controller does not survive a reset. Frames 1
-* and 3 measure gain and DAC step at trim codes 16 and 48; the run then stops, the code
-* found is set on the trim word, and frames 6 to 14 convert a zero input and the eight
+* and 2 measure gain and DAC step at code_low and code_high; the run then stops, the code
+* found is set on the trim word, and frames 4 to 12 convert a zero input and the eight
 * inputs. Frame f, cycle c starts at the rising edge at 200 ns + f us + c 100 ns.
-.param period=100n
+.param period=100n code_low=16 code_high=48
+.csparam code_low={code_low}
+.csparam code_high={code_high}
 .include $ROOT/benches/fixture.sp
 
 * KLU solves the loop about twice as fast as the default sparse solver.
@@ -19,60 +21,62 @@ vrst rst_n 0 pwl(0 0 150n 0 150.5n {vdd})
 vmode mode 0 0
 
 * TRIM WORD
-* Loaded in cycle 2 of frames 0, 2 and 5. Each bit is the search code's bit from a PWL
-* source, which falls to 0 at 4400n, in series with the found code's bit from a DC
-* source that the search sets while the transient is stopped.
+* Loaded at the rising edges of frame 0 cycle 2, frame 2 cycle 0 and frame 3 cycle 1.
+* Each bit is the search code's bit from a PWL source, which falls to 0 at 3220 ns, in
+* series with the found code's bit from a DC source that .control sets while the
+* transient is stopped at 3250 ns.
 vload trim_load 0 pwl(0 0 330n 0 330.5n {vdd} 430n {vdd} 430.5n 0
-+ 2330n 0 2330.5n {vdd} 2430n {vdd} 2430.5n 0
-+ 5330n 0 5330.5n {vdd} 5430n {vdd} 5430.5n 0)
++ 2130n 0 2130.5n {vdd} 2230n {vdd} 2230.5n 0
++ 3260n 0 3260.5n {vdd} 3360n {vdd} 3360.5n 0)
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
-.param code_low=16 code_high=48
-vts0 trim_in0 tf0 pwl(0 {vdd*bit(code_low,0)} 2200n {vdd*bit(code_low,0)} 2200.5n {vdd*bit(code_high,0)}
-+ 4400n {vdd*bit(code_high,0)} 4400.5n 0)
+vts0 trim_in0 tf0 pwl(0 {vdd*bit(code_low,0)} 2150n {vdd*bit(code_low,0)} 2150.5n {vdd*bit(code_high,0)}
++ 3220n {vdd*bit(code_high,0)} 3220.5n 0)
 vtf0 tf0 0 dc 0
-vts1 trim_in1 tf1 pwl(0 {vdd*bit(code_low,1)} 2200n {vdd*bit(code_low,1)} 2200.5n {vdd*bit(code_high,1)}
-+ 4400n {vdd*bit(code_high,1)} 4400.5n 0)
+vts1 trim_in1 tf1 pwl(0 {vdd*bit(code_low,1)} 2150n {vdd*bit(code_low,1)} 2150.5n {vdd*bit(code_high,1)}
++ 3220n {vdd*bit(code_high,1)} 3220.5n 0)
 vtf1 tf1 0 dc 0
-vts2 trim_in2 tf2 pwl(0 {vdd*bit(code_low,2)} 2200n {vdd*bit(code_low,2)} 2200.5n {vdd*bit(code_high,2)}
-+ 4400n {vdd*bit(code_high,2)} 4400.5n 0)
+vts2 trim_in2 tf2 pwl(0 {vdd*bit(code_low,2)} 2150n {vdd*bit(code_low,2)} 2150.5n {vdd*bit(code_high,2)}
++ 3220n {vdd*bit(code_high,2)} 3220.5n 0)
 vtf2 tf2 0 dc 0
-vts3 trim_in3 tf3 pwl(0 {vdd*bit(code_low,3)} 2200n {vdd*bit(code_low,3)} 2200.5n {vdd*bit(code_high,3)}
-+ 4400n {vdd*bit(code_high,3)} 4400.5n 0)
+vts3 trim_in3 tf3 pwl(0 {vdd*bit(code_low,3)} 2150n {vdd*bit(code_low,3)} 2150.5n {vdd*bit(code_high,3)}
++ 3220n {vdd*bit(code_high,3)} 3220.5n 0)
 vtf3 tf3 0 dc 0
-vts4 trim_in4 tf4 pwl(0 {vdd*bit(code_low,4)} 2200n {vdd*bit(code_low,4)} 2200.5n {vdd*bit(code_high,4)}
-+ 4400n {vdd*bit(code_high,4)} 4400.5n 0)
+vts4 trim_in4 tf4 pwl(0 {vdd*bit(code_low,4)} 2150n {vdd*bit(code_low,4)} 2150.5n {vdd*bit(code_high,4)}
++ 3220n {vdd*bit(code_high,4)} 3220.5n 0)
 vtf4 tf4 0 dc 0
-vts5 trim_in5 tf5 pwl(0 {vdd*bit(code_low,5)} 2200n {vdd*bit(code_low,5)} 2200.5n {vdd*bit(code_high,5)}
-+ 4400n {vdd*bit(code_high,5)} 4400.5n 0)
+vts5 trim_in5 tf5 pwl(0 {vdd*bit(code_low,5)} 2150n {vdd*bit(code_low,5)} 2150.5n {vdd*bit(code_high,5)}
++ 3220n {vdd*bit(code_high,5)} 3220.5n 0)
 vtf5 tf5 0 dc 0
-vts6 trim_in6 tf6 pwl(0 {vdd*bit(code_low,0)} 2200n {vdd*bit(code_low,0)} 2200.5n {vdd*bit(code_high,0)}
-+ 4400n {vdd*bit(code_high,0)} 4400.5n 0)
+vts6 trim_in6 tf6 pwl(0 {vdd*bit(code_low,0)} 2150n {vdd*bit(code_low,0)} 2150.5n {vdd*bit(code_high,0)}
++ 3220n {vdd*bit(code_high,0)} 3220.5n 0)
 vtf6 tf6 0 dc 0
-vts7 trim_in7 tf7 pwl(0 {vdd*bit(code_low,1)} 2200n {vdd*bit(code_low,1)} 2200.5n {vdd*bit(code_high,1)}
-+ 4400n {vdd*bit(code_high,1)} 4400.5n 0)
+vts7 trim_in7 tf7 pwl(0 {vdd*bit(code_low,1)} 2150n {vdd*bit(code_low,1)} 2150.5n {vdd*bit(code_high,1)}
++ 3220n {vdd*bit(code_high,1)} 3220.5n 0)
 vtf7 tf7 0 dc 0
-vts8 trim_in8 tf8 pwl(0 {vdd*bit(code_low,2)} 2200n {vdd*bit(code_low,2)} 2200.5n {vdd*bit(code_high,2)}
-+ 4400n {vdd*bit(code_high,2)} 4400.5n 0)
+vts8 trim_in8 tf8 pwl(0 {vdd*bit(code_low,2)} 2150n {vdd*bit(code_low,2)} 2150.5n {vdd*bit(code_high,2)}
++ 3220n {vdd*bit(code_high,2)} 3220.5n 0)
 vtf8 tf8 0 dc 0
-vts9 trim_in9 tf9 pwl(0 {vdd*bit(code_low,3)} 2200n {vdd*bit(code_low,3)} 2200.5n {vdd*bit(code_high,3)}
-+ 4400n {vdd*bit(code_high,3)} 4400.5n 0)
+vts9 trim_in9 tf9 pwl(0 {vdd*bit(code_low,3)} 2150n {vdd*bit(code_low,3)} 2150.5n {vdd*bit(code_high,3)}
++ 3220n {vdd*bit(code_high,3)} 3220.5n 0)
 vtf9 tf9 0 dc 0
-vts10 trim_in10 tf10 pwl(0 {vdd*bit(code_low,4)} 2200n {vdd*bit(code_low,4)} 2200.5n {vdd*bit(code_high,4)}
-+ 4400n {vdd*bit(code_high,4)} 4400.5n 0)
+vts10 trim_in10 tf10 pwl(0 {vdd*bit(code_low,4)} 2150n {vdd*bit(code_low,4)} 2150.5n {vdd*bit(code_high,4)}
++ 3220n {vdd*bit(code_high,4)} 3220.5n 0)
 vtf10 tf10 0 dc 0
-vts11 trim_in11 tf11 pwl(0 {vdd*bit(code_low,5)} 2200n {vdd*bit(code_low,5)} 2200.5n {vdd*bit(code_high,5)}
-+ 4400n {vdd*bit(code_high,5)} 4400.5n 0)
+vts11 trim_in11 tf11 pwl(0 {vdd*bit(code_low,5)} 2150n {vdd*bit(code_low,5)} 2150.5n {vdd*bit(code_high,5)}
++ 3220n {vdd*bit(code_high,5)} 3220.5n 0)
 vtf11 tf11 0 dc 0
 
 * INPUT
-* Differential through 1 kOhm a side, stepped in cycle 5 of the frame before.
+* Differential through 1 kOhm a side, stepped in cycle 5 of the frame before. The search
+* frames take 0.37 V, whose first residues stay clear of the thresholds, frame 4 converts
+* zero and frames 5 to 12 the eight inputs.
 vinc inc 0 0.9
-vinh inp_source inc pwl(0 0.15655 4700n 0.15655 4701n 0 6700n 0 6701n -0.225 7700n -0.225 7701n -0.155
-+ 8700n -0.155 8701n -0.085 9700n -0.085 9701n -0.02 10700n -0.02 10701n 0.03
-+ 11700n 0.03 11701n 0.095 12700n 0.095 12701n 0.165 13700n 0.165 13701n 0.225)
-vinl inc inn_source pwl(0 0.15655 4700n 0.15655 4701n 0 6700n 0 6701n -0.225 7700n -0.225 7701n -0.155
-+ 8700n -0.155 8701n -0.085 9700n -0.085 9701n -0.02 10700n -0.02 10701n 0.03
-+ 11700n 0.03 11701n 0.095 12700n 0.095 12701n 0.165 13700n 0.165 13701n 0.225)
+vinh inp_source inc pwl(0 0.185 3700n 0.185 3701n 0 4700n 0 4701n -0.225 5700n -0.225
++ 5701n -0.155 6700n -0.155 6701n -0.085 7700n -0.085 7701n -0.02 8700n -0.02 8701n 0.03
++ 9700n 0.03 9701n 0.095 10700n 0.095 10701n 0.165 11700n 0.165 11701n 0.225)
+vinl inc inn_source pwl(0 0.185 3700n 0.185 3701n 0 4700n 0 4701n -0.225 5700n -0.225
++ 5701n -0.155 6700n -0.155 6701n -0.085 7700n -0.085 7701n -0.02 8700n -0.02 8701n 0.03
++ 9700n 0.03 9701n 0.095 10700n 0.095 10701n 0.165 11700n 0.165 11701n 0.225)
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
@@ -93,239 +97,137 @@ save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn)
 + v(a_hi) v(a_lo) v(b_hi) v(b_lo) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(code7) v(code8) i(vvdd) i(vrefp) i(vrefn) i(vvcm) v(vinp) v(vinn)
 let failures = 0
-let code_low = 16
-let code_high = 48
-let vdd_level = 0
+let fit_residual_limit = 2m
+let gains = vector(6)
+let steps = vector(6)
+let vref = 0
+let load_a = 0
+let load_b = 0
 
-* SEARCH
-stop when time = 4300n
-tran 1n 15350n
+* The controller's bridges would drop ngspice's trtol to 1, which doubles the time points.
+set xtrtol=7
+stop when time = 3250n
+tran 1n 13250n
 
 * Each amplification of the loop gives out = G in - D VD + offset, with in and out read
-* at the ends of the two stages' amplify phases and D from the stage's comparators. A
-* least-squares fit over a frame gives G and VD of each stage. A's amplification in
-* cycle 1 takes the input, read at the MDAC's input pins.
-let vi = v(vinp) - v(vinn)
-let va = v(xloop.aoutp) - v(xloop.aoutn)
-let vb = v(xloop.boutp) - v(xloop.boutn)
-let vr = v(refp) - v(refn)
-let da = (v(a_hi) gt 0.9) + (v(a_lo) gt 0.9) - 1
-let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
-let vdd_level = v(vdd)[length(v(vdd)) - 1]
-
-* Vref as the DAC switches see it, at the ends of A's amplify phases in frames 1 to 3
-let vref = 0
-let f = 1
-while f < 4
-  let c = 1
-  while c < 10
-    let level = -10
-    let at = 200n + f * 1u + c * 100n + 49n
-    meas tran level find vr at=$&at
-    if level lt -5
-      let failures = failures + 1
+* at the ends of the two stages' amplify phases and D from the stage's comparators. Fits
+* over cycles 1 to 9 of frame 1 (code_low), frame 2 (code_high) and frames 4 to 12 (the
+* code found) give G and VD of each stage. A's amplification in cycle 1 takes the input,
+* read at the MDAC's input pins.
+let job = 0
+while job < 3
+  if job eq 2
+* Cf/Cs = Vref G / VD - 1 is linear in the code; the code nearest Cf = Cs is loaded
+    let ratio_a0 = vref * gains[0] / steps[0] - 1
+    let ratio_b0 = vref * gains[1] / steps[1] - 1
+    let ratio_a1 = vref * gains[2] / steps[2] - 1
+    let ratio_b1 = vref * gains[3] / steps[3] - 1
+    let found_a = code_low + (1 - ratio_a0) * (code_high - code_low) / (ratio_a1 - ratio_a0)
+    let found_b = code_low + (1 - ratio_b0) * (code_high - code_low) / (ratio_b1 - ratio_b0)
+    let load_a = floor(found_a + 0.5)
+    let load_b = floor(found_b + 0.5)
+    let load_a = load_a * (load_a gt 0) - (load_a - 63) * (load_a gt 63)
+    let load_b = load_b * (load_b gt 0) - (load_b - 63) * (load_b gt 63)
+    echo "found codes $&found_a $&found_b"
+    let vdd_level = v(vdd)[length(v(vdd)) - 1]
+    let k = 0
+    while k < 12
+      let code = load_a * (k lt 6) + load_b * (k ge 6)
+      let b = k - 6 * (k ge 6)
+      let level = vdd_level * (floor(code / 2^b) - 2 * floor(code / 2^(b + 1)))
+      alter vtf$&k dc = $&level
+      let k = k + 1
     end
-    let vref = vref + level / 27
-    let c = c + 1
+    resume
   end
-  let f = f + 1
-end
-echo "vref_v = $&vref"
 
-let ratio = vector(4)
-let search_step = 0
-while search_step < 2
-  let frame = 1 + 2 * search_step
+  let vi = v(vinp) - v(vinn)
+  let va = v(xloop.aoutp) - v(xloop.aoutn)
+  let vb = v(xloop.boutp) - v(xloop.boutn)
+  let vr = v(refp) - v(refn)
+  let da = (v(a_hi) gt 0.9) + (v(a_lo) gt 0.9) - 1
+  let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
+  let first = 1 + job + (job eq 2)
+  let frames = 1 + 8 * (job eq 2)
+  let cycles = 9
+
+* Vref as the DAC switches see it, at the ends of A's amplify phases in frame 1
+  if job eq 0
+    let c = 1
+    while c < 10
+      let level = -10
+      let at = 200n + first * 1u + c * 100n + 49n
+      meas tran level find vr at=$&at
+      if level lt -5
+        let failures = failures + 1
+      end
+      let vref = vref + level / 9
+      let c = c + 1
+    end
+    echo "vref_v = $&vref"
+  end
+
   let stage = 0
   while stage < 2
-    let first = frame
-    let last = frame + 1
-    let n = 0
-    let sx = 0
-    let sd = 0
-    let sy = 0
-    let sxx = 0
-    let sxd = 0
-    let sdd = 0
-    let sxy = 0
-    let sdy = 0
-    let f = first
-    while f < last
-      let c = 1
-      while c < 11
-        let t = 200n + f * 1u + c * 100n
-        let level = -10
-        if stage eq 0
-          let at = t - 1n
-          if c eq 1
-            meas tran level find vi at=$&at
-          else
-            meas tran level find vb at=$&at
-          end
+    let fit_in = vector(cycles * frames)
+    let fit_out = vector(cycles * frames)
+    let fit_d = vector(cycles * frames)
+    let k = 0
+    while k < cycles * frames
+      let f = first + floor(k / cycles)
+      let c = 1 + k - cycles * floor(k / cycles)
+      let t = 200n + f * 1u + c * 100n
+      let level = -10
+      if stage eq 0
+        let at = t - 1n
+        if c eq 1
+          meas tran level find vi at=$&at
         else
-          let at = t + 49n
-          meas tran level find va at=$&at
-        end
-        let x = level
-        let level = -10
-        if stage eq 0
-          let at = t + 49n
-          meas tran level find va at=$&at
-        else
-          let at = t + 99n
           meas tran level find vb at=$&at
         end
-        let y = level
+        let fit_in[k] = level
         let level = -10
-        if stage eq 0
-          let at = t + 45n
-          meas tran level find da at=$&at
-        else
-          let at = t + 95n
-          meas tran level find db at=$&at
-        end
-        if level lt -5
-          let failures = failures + 1
-        end
-        let d = level
-        let n = n + 1
-        let sx = sx + x
-        let sd = sd + d
-        let sy = sy + y
-        let sxx = sxx + x * x
-        let sxd = sxd + x * d
-        let sdd = sdd + d * d
-        let sxy = sxy + x * y
-        let sdy = sdy + d * y
-        let c = c + 1
+        let at = t + 49n
+        meas tran level find va at=$&at
+        let fit_out[k] = level
+        let level = -10
+        let at = t + 45n
+        meas tran level find da at=$&at
+      else
+        let at = t + 49n
+        meas tran level find va at=$&at
+        let fit_in[k] = level
+        let level = -10
+        let at = t + 99n
+        meas tran level find vb at=$&at
+        let fit_out[k] = level
+        let level = -10
+        let at = t + 95n
+        meas tran level find db at=$&at
       end
-      let f = f + 1
+      if level lt -5
+        let failures = failures + 1
+      end
+      let fit_d[k] = level
+      let k = k + 1
     end
-
-* normal equations for G, -VD and the offset, by Cramer's rule
-    let det = sxx * (sdd * n - sd * sd) - sxd * (sxd * n - sd * sx) + sx * (sxd * sd - sdd * sx)
-    if abs(det) lt 1e-6
-      echo "ERROR: the fit of stage $&stage has no spread of decisions"
-      let det = 1
-    end
-    let gain = (sxy * (sdd * n - sd * sd) - sxd * (sdy * n - sd * sy) + sx * (sdy * sd - sdd * sy)) / det
-    let step = -(sxx * (sdy * n - sd * sy) - sxy * (sxd * n - sd * sx) + sx * (sxd * sy - sdy * sx)) / det
-    let ratio[2 * search_step + stage] = vref * gain / step - 1
-    echo "search code step $&search_step stage $&stage: gain $&gain, dac step $&step, points $&n"
+    set fit_label = "stage $&stage, fit $&job"
+.include $ROOT/benches/stage_fit.inc
+    let gains[2 * job + stage] = fit_gain
+    let steps[2 * job + stage] = fit_step
     let stage = stage + 1
   end
-  let search_step = search_step + 1
+  let job = job + 1
 end
 
-* Cf/Cs = Vref G / VD - 1 is linear in the code; the code nearest Cf = Cs is loaded
-let found_a = code_low + (1 - ratio[0]) * (code_high - code_low) / (ratio[2] - ratio[0])
-let found_b = code_low + (1 - ratio[1]) * (code_high - code_low) / (ratio[3] - ratio[1])
-let load_a = floor(found_a + 0.5)
-let load_b = floor(found_b + 0.5)
-let load_a = load_a * (load_a gt 0) - (load_a - 63) * (load_a gt 63)
-let load_b = load_b * (load_b gt 0) - (load_b - 63) * (load_b gt 63)
 echo "trim_code_a = $&load_a"
 echo "trim_code_b = $&load_b"
-echo "found codes $&found_a $&found_b"
+let g = gains[4]
+echo "gain = $&g"
+let g = gains[5]
+echo "gain = $&g"
 
-* set the found code on the trim word and go on
-let k = 0
-while k < 12
-  let code = load_a * (k lt 6) + load_b * (k ge 6)
-  let b = k - 6 * (k ge 6)
-  let level = vdd_level * (floor(code / 2^b) - 2 * floor(code / 2^(b + 1)))
-  alter vtf$&k dc = $&level
-  let k = k + 1
-end
-resume
-
-* CONVERSION
-let vi = v(vinp) - v(vinn)
-let va = v(xloop.aoutp) - v(xloop.aoutn)
-let vb = v(xloop.boutp) - v(xloop.boutn)
-let da = (v(a_hi) gt 0.9) + (v(a_lo) gt 0.9) - 1
-let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
-
-* gain after trim, over the nine conversion frames
-let stage = 0
-while stage < 2
-    let first = 6
-    let last = 15
-    let n = 0
-    let sx = 0
-    let sd = 0
-    let sy = 0
-    let sxx = 0
-    let sxd = 0
-    let sdd = 0
-    let sxy = 0
-    let sdy = 0
-    let f = first
-    while f < last
-      let c = 1
-      while c < 11
-        let t = 200n + f * 1u + c * 100n
-        let level = -10
-        if stage eq 0
-          let at = t - 1n
-          if c eq 1
-            meas tran level find vi at=$&at
-          else
-            meas tran level find vb at=$&at
-          end
-        else
-          let at = t + 49n
-          meas tran level find va at=$&at
-        end
-        let x = level
-        let level = -10
-        if stage eq 0
-          let at = t + 49n
-          meas tran level find va at=$&at
-        else
-          let at = t + 99n
-          meas tran level find vb at=$&at
-        end
-        let y = level
-        let level = -10
-        if stage eq 0
-          let at = t + 45n
-          meas tran level find da at=$&at
-        else
-          let at = t + 95n
-          meas tran level find db at=$&at
-        end
-        if level lt -5
-          let failures = failures + 1
-        end
-        let d = level
-        let n = n + 1
-        let sx = sx + x
-        let sd = sd + d
-        let sy = sy + y
-        let sxx = sxx + x * x
-        let sxd = sxd + x * d
-        let sdd = sdd + d * d
-        let sxy = sxy + x * y
-        let sdy = sdy + d * y
-        let c = c + 1
-      end
-      let f = f + 1
-    end
-
-* normal equations for G, -VD and the offset, by Cramer's rule
-    let det = sxx * (sdd * n - sd * sd) - sxd * (sxd * n - sd * sx) + sx * (sxd * sd - sdd * sx)
-    if abs(det) lt 1e-6
-      echo "ERROR: the fit of stage $&stage has no spread of decisions"
-      let det = 1
-    end
-    let gain = (sxy * (sdd * n - sd * sd) - sxd * (sdy * n - sd * sy) + sx * (sdy * sd - sdd * sy)) / det
-    let step = -(sxx * (sdy * n - sd * sy) - sxy * (sxd * n - sd * sx) + sx * (sxd * sy - sdy * sx)) / det
-    echo "gain = $&gain"
-  let stage = stage + 1
-end
-
-* codes of frames 6 to 14, read in cycle 7; D1 against the input's zone in cycle 1
+* codes of frames 4 to 12, read in cycle 7; D1 against the input's zone in cycle 1
 let codev = 0
 let b = 0
 while b < 9
@@ -348,14 +250,14 @@ let d1_errors = 0
 let f = 0
 while f < 9
   let level = -10
-  let t = 6900n + f * 1u
+  let t = 4900n + f * 1u
   meas tran level find codev at=$&t
   if level lt -5
     let failures = failures + 1
   end
   let codes[f] = level
   let level = -10
-  let t = 6345n + f * 1u
+  let t = 4345n + f * 1u
   meas tran level find da at=$&t
   if level lt -5
     let failures = failures + 1
@@ -383,7 +285,7 @@ echo "d1_errors = $&d1_errors"
 * power over the nine conversion frames, every supply and reference pin
 let p_pins = -(v(vdd) * i(vvdd) + v(refp) * i(vrefp) + v(refn) * i(vrefn) + v(vcm) * i(vvcm))
 let level = -10
-meas tran level avg p_pins from=6200n to=15200n
+meas tran level avg p_pins from=4200n to=13200n
 if level lt -5
   let failures = failures + 1
 end

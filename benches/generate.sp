@@ -13,10 +13,10 @@ TROCA generate mode: seed in convert mode, then 100 cycles of the closed loop
 .options klu
 
 * CLOCK, RESET AND MODE
-* Cycle c starts at the rising edge at 200 ns + c 100 ns. One convert frame runs
-* first, and generate mode is asked for ahead of cycle 10.
+* Cycle c starts at the rising edge at 200 ns + c 100 ns. Generate mode is asked for
+* ahead of cycle 4, so the seed is taken in cycle 4 and the 100 cycles follow.
 vrst rst_n 0 pwl(0 0 150n 0 150.5n {vdd})
-vmode mode 0 pwl(0 0 1130n 0 1130.5n {vdd})
+vmode mode 0 pwl(0 0 530n 0 530.5n {vdd})
 vload trim_load 0 0
 vti0 trim_in0 0 0
 vti1 trim_in1 0 0
@@ -52,8 +52,10 @@ xloop vdd 0 clk vinp vinn refp refn vcm sel_in cal_a cal_b cal_pol
 
 .control
 save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn)
-+ v(a_hi) v(a_lo) v(b_hi) v(b_lo) v(sel_in) v(escape)
-tran 1n 11.6u
++ v(a_hi) v(a_lo) v(b_hi) v(b_lo) v(sel_in) v(escape) v(vdd)
+* The controller's bridges would drop ngspice's trtol to 1, which doubles the time points.
+set xtrtol=7
+tran 1n 10.75u 0 2n
 let failures = 0
 let va = v(xloop.aoutp) - v(xloop.aoutn)
 let vb = v(xloop.boutp) - v(xloop.boutn)
@@ -62,7 +64,7 @@ let raw_b = (v(b_hi) gt 0.9) ne (v(b_lo) gt 0.9)
 
 * the seed cycle is the one whose rising edge ends sel_in after the mode change
 let level = -10
-meas tran level when v(sel_in)=0.9 fall=1 from=1130n
+meas tran level when v(sel_in)=0.9 fall=1 from=530n
 if level lt -5
   let failures = failures + 1
 end
@@ -120,11 +122,12 @@ let ones_fraction = ones / 200
 echo "ones_fraction = $&ones_fraction"
 echo "rail_cycles = $&rail_cycles"
 let level = -10
-meas tran level integ v(escape) from=1130n to=11.6u
+meas tran level integ v(escape) from=530n to=10.75u
 if level lt -5
   let failures = failures + 1
 end
-let escapes = floor(level / 100n / 1.8 + 0.5)
+let vdd_level = v(vdd)[length(v(vdd)) - 1]
+let escapes = floor(level / 100n / vdd_level + 0.5)
 echo "escapes = $&escapes"
 echo "measure_failures = $&failures"
 .endc

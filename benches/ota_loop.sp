@@ -28,74 +28,34 @@ vbrp xinp sump dc 0 ac 0
 vbrn xinn sumn dc 0 ac 0
 ibrp 0 xinp dc 0 ac 0
 ibrn 0 xinn dc 0 ac 0
-rdcp sump vcm 1T noisy=0
-rdcn sumn vcm 1T noisy=0
+* The summing nodes carry the top-plate switches' junctions, whose leakage at 125 C
+* would move them through 1 TOhm, so they hold vcm through 100 MOhm (a corner near 2 kHz).
+rdcp sump vcm 100meg noisy=0
+rdcn sumn vcm 100meg noisy=0
 
 * CMFB HOLD
 * With the phases held the control node floats, so this source applies the switched
 * CMFB's steady-state law and closes the common-mode loop at DC only. It goes through
-* 1 GOhm, not 1 TOhm, because at 125 C the junction leakage of the control node's
-* switch times 1 TOhm moves the node by about 0.3 V. The path still fades out near 1 kHz.
-* The 1 TOhm paths need gmin well below 1e-12 S, or junction gmin pulls the control node.
+* 100 MOhm, not 1 TOhm, because at 125 C the junction leakage of the control node's
+* switches times 1 TOhm moves the node by about 0.3 V, and times 1 GOhm still by 10 mV.
+* The path fades out near 10 kHz, far below either loop's crossover.
+* The high-ohmic paths need gmin well below 1e-12 S, or junction gmin pulls the nodes.
 .options gmin=1e-15
 bcmfb cmset 0 v = v(xota.cmb) + 0.5*(v(outp) + v(outn)) - v(vcm)
-rcmfb cmset xota.ctrl 1G noisy=0
+rcmfb cmset xota.ctrl 100meg noisy=0
 
-* FEEDBACK AND SAMPLING CAPACITORS, P SIDE
-xcf1p sump bfp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xcf2p sump bfp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xcftp sump bfp sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
-xfnp bfp pa outn 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfpp bfp pab outn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcs1p sump bsp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcs2p sump bsp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xdnp bsp pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdpp bsp pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* wire estimate
+* FEEDBACK NETWORK AND LOAD
+vrefp refp_s 0 1.15
+vrefn refn_s 0 0.65
+rrefp refp_s refp 50
+rrefn refn_s refn 50
+.include $ROOT/benches/ota_network.sp
+
+* WIRE ESTIMATES
 cwsump sump 0 3f
-
-* FEEDBACK AND SAMPLING CAPACITORS, N SIDE
-xcf1n sumn bfn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xcf2n sumn bfn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xcftn sumn bfn sky130_fd_pr__cap_mim_m3_1 w=2.03 l=2.03
-xfnn bfn pa outp 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfpn bfn pab outp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcs1n sumn bsn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcs2n sumn bsn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xdnn bsn pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdpn bsn pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* wire estimate
 cwsumn sumn 0 3f
-
-* NEXT STAGE SAMPLING, P OUTPUT
-xlsnp outp pa lbp 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlspp outp pab lbp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlc1p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xlc2p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xlc3p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xlc4p lbp ltp sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xlctp lbp ltp sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
-xltnp ltp pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xltpp ltp pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlk1p 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlk2p 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* wire estimate
-cwoutp outp 0 90f
-
-* NEXT STAGE SAMPLING, N OUTPUT
-xlsnn outn pa lbn 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlspn outn pab lbn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlc1n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xlc2n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xlc3n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xlc4n lbn ltn sky130_fd_pr__cap_mim_m3_1 w=8.37 l=8.37
-xlctn lbn ltn sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
-xltnn ltn pa vcm 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xltpn ltn pab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlk1n 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlk2n 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* wire estimate
-cwoutn outn 0 90f
+cwoutp outp 0 20f
+cwoutn outn 0 20f
 
 .control
 save outp outn sump sumn xinp xinn vcm ibias xota.cmb xota.ctrl i(vbrp) i(vbrn) i(vsup) i(vota)
@@ -139,7 +99,8 @@ end
 
 * NOISE
 * Output noise of the amplify phase over 1 kHz to 10 GHz, referred back to the OTA
-* input by the in-band closed-loop gain from the P-side input (about 1/beta).
+* input by the in-band closed-loop gain from the P-side input (about 1/beta), read at
+* 1 MHz, above the corners of the bench's DC hold paths.
 alter ibrp acmag=0
 alter ibrn acmag=0
 alter vbrp acmag=1
@@ -147,7 +108,7 @@ alter vbrp acmag=1
 delete all
 noise v(outp, outn) vbrp dec 20 1k 10g
 setplot previous
-let inverse_gain = inoise_spectrum[0]/onoise_spectrum[0]
+let inverse_gain = inoise_spectrum[60]/onoise_spectrum[60]
 set inverse_gain = $&inverse_gain
 setplot next
 let input_noise_uv = 1e6*onoise_total*$inverse_gain

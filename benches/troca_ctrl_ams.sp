@@ -25,7 +25,7 @@ actrl [d_clk d_rst_n d_mode d_trim_load d_trim_in11 d_trim_in10 d_trim_in9 d_tri
 + d_rnd_valid d_cal_done d_escape] troca_ctrl_vvp
 
 * OUTPUT BRIDGES
-.model troca_ctrl_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise={out_edge} t_fall={out_edge}
+.model troca_ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={out_edge} t_fall={out_edge}
 aout [d_sel_in d_cal_a d_cal_b d_cal_pol d_trim_a5 d_trim_a4 d_trim_a3 d_trim_a2 d_trim_a1
 + d_trim_a0 d_trim_b5 d_trim_b4 d_trim_b3 d_trim_b2 d_trim_b1 d_trim_b0 d_code8 d_code7 d_code6
 + d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_code_valid d_rnd_bit d_rnd_valid d_cal_done

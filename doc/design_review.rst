@@ -8,7 +8,9 @@ finding whose covering part is not built yet says which part will cover it, and
 that part stands in signoff/pending.
 
 Findings R1 to R8 and M1 to M4 come from the first review of the plan. C1 to C3
-come from a second reading of the plan and the specification.
+come from a second reading of the plan and the specification. D1 and D2 were
+found in simulation after the plan was fixed and change the architecture's
+detail, so they are listed here too.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +28,10 @@ come from a second reading of the plan and the specification.
      - serious
      - Trim units of 1 x 1 um (2.65 fF) behind a 21 fF bridge, load budget
        1.2 pF at cap high, gm sized at ss_hot.
-     - stage bench, settling_error_pct at trim code 32 against a quarter-rate
+     - stage bench, settling_error_pct at trim code 16 against a half-rate
        clock at every corner (own row settling_error); convert bench,
-       interstage_gain at ss_hot.
+       interstage_gain at ss_hot, with the drawn MDAC extracted into both
+       stages.
    * - R2
      - Controls race the end of sampling, and one cal bit cannot cover both
        the calibration sample and the forced-zero amplify phase.
@@ -38,7 +41,8 @@ come from a second reading of the plan and the specification.
        transparent while the stage samples, holds the DAC-zero force through
        the following amplify phase.
      - convert at ss_cold and ff_cold (dc_error); cal_residue deck at code 22
-       (own row cal_residue, near +5 mV); stage bench cal_check_mv. The
+       (own row cal_residue, near +5 mV); stage bench cal_check_mv, with
+       cal_pol changed in stage B's sampling phase (finding D1). The
        make-target run of one calibration bit with 1 ps and 3 ns bridge delays
        and the logic-bench check of the cal spans come with the calibration
        controller (signoff/pending: calibration, logic-bench).
@@ -84,8 +88,10 @@ come from a second reading of the plan and the specification.
        criterion and the calibration.
      - serious
      - Budget of 0.1 fF net, summing nets shielded or routed symmetrically.
-     - interstage_gain on the extracted stage and the drawn MDAC's coupling
-       report (signoff/pending: layout).
+     - the drawn MDAC's own configuration (signoff/troca_mdac.toml), row
+       sum_coupling from the AC bench mdac_ac on the extracted netlist at
+       every corner; interstage_gain with the extracted MDAC in both
+       stages.
    * - R8
      - The search truncated while the benches round, so half the cases
        differed by one code.
@@ -105,8 +111,10 @@ come from a second reading of the plan and the specification.
      - minor
      - Circuit and layout faults aim at short benches; run times are
        measured.
-     - run times in the datasheet, section Run times, from a full sign-off
-       run. The faults come later (signoff/pending).
+     - the sum of the bench runs of a whole CI run (scripts/runtimes.tcl),
+       recorded in the datasheet, section Run times, against 200
+       core-minutes. The layout fault runs DRC and LVS only (seconds); the
+       circuit and logic faults come later (signoff/pending).
    * - M3
      - The trim could only add to Cf.
      - minor
@@ -132,9 +140,9 @@ come from a second reading of the plan and the specification.
      - No bench simulated the calibration configuration on transistors, so a
        wiring fault in it would calibrate every chip wrongly.
      - serious
-     - The stage bench measures the calibration residue of each stage at trim
-       codes 16 and 32 in both arrangements and checks it against m Vref from
-       the measured gain and DAC step.
+     - The stage bench measures the calibration residue of each stage at the
+       loaded trim code in both arrangements and checks it against m Vref
+       from the measured gain and DAC step.
      - stage bench cal_check_mv at every corner (own row cal_check). The
        model's use of these residues comes with the model (signoff/pending:
        model).
@@ -147,3 +155,23 @@ come from a second reading of the plan and the specification.
        later bits.
      - controller testbench, with two input seeds (repeated mode entries) and
        three reseeds.
+   * - D1
+     - The arrangement-0 decode of the calibration sources took cal_pol from
+       the port while arrangement 1 took the latched copy. cal_pol changed
+       on a rising edge (stage B's sampling phase) opened both arrangements
+       in the middle of B's sample, and B's residue read -75 mV for -0.1 mV.
+     - serious
+     - Both decodes take the latched pol.
+     - stage bench, cal_check_mv of stage B with cal_pol changed on a rising
+       edge.
+   * - D2
+     - At ss_cold the CMFB's control node was reset through minimum
+       regular-threshold switches that barely conduct at 1.62 V. A common-mode
+       error from the operating point took about 2 us to clear, stage A's
+       comparators saw only their threshold pair, and the convert bench's
+       first search frame loaded codes 63 and 48.
+     - serious
+     - The reset switch's NMOS is lvt (see the OTA notes), and every fit of the
+       convert and stage benches voids the run when its points leave more
+       than 2 mV rms.
+     - convert and stage at ss_cold (interstage_gain, dc_error).

@@ -8,6 +8,7 @@ if {$folder eq "" || ![file isdirectory $folder/spec]} {
 
 puts "| Bench | Run | Minutes |"
 puts "|---|---|---|"
+set total 0.0
 foreach bench [lsort [glob -nocomplain -type d $folder/spec/*]] {
     foreach run [lsort -dictionary [glob -nocomplain -type d $bench/*]] {
         set start ""
@@ -22,6 +23,11 @@ foreach bench [lsort [glob -nocomplain -type d $folder/spec/*]] {
             puts stderr "no deck or log in $run"
             exit 1
         }
-        puts [format "| %s | %s | %.1f |" [file tail $bench] [file tail $run] [expr {($end - $start) / 60.0}]]
+        set minutes [expr {($end - $start) / 60.0}]
+        set total [expr {$total + $minutes}]
+        puts [format "| %s | %s | %.1f |" [file tail $bench] [file tail $run] $minutes]
     }
 }
+
+# Every run is one ngspice or command process on one thread, so the sum is in core-minutes.
+puts [format "| all benches | sum | %.1f |" $total]

@@ -12,8 +12,7 @@ xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145
 * The pairs are lvt because the sum only tracks the difference of the two pairs
 * in strong inversion. With standard devices at ss_cold they sit near weak
 * inversion and the larger gate of the four wins, whatever the difference.
-* 3 x 0.5 um keeps each gate near 13 fF and the kick small. The offset of the
-* two pairs together is not yet simulated (area estimate near 6 mV sigma).
+* 3 x 0.5 um keeps each gate near 13 fF and the kick small.
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.870 as=0.870 pd=6.580 ps=6.580
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.870 as=0.870 pd=6.580 ps=6.580
 xthn dp thn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.870 as=0.870 pd=6.580 ps=6.580

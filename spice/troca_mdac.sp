@@ -46,8 +46,9 @@ xlt0 trim0 pa pab t0 t0_b vdd vss troca_mdac_latch
 xlforce calon ps psb force force_b vdd vss troca_mdac_latch
 
 * CALIBRATION SOURCE SELECT
-* arrangement 0: Cs takes refp and Cf refn on the P side; arrangement 1 swaps them
-xcal0 cal_b cal_pol vss vss vdd vdd arr0 sky130_fd_sc_hd__nor2_2
+* arrangement 0: Cs takes refp and Cf refn on the P side; arrangement 1 swaps them.
+* Both decodes take the latched pol, so cal_pol can change in the stage's sampling phase.
+xcal0 cal_b pol vss vss vdd vdd arr0 sky130_fd_sc_hd__nor2_2
 xcal1 cal_b pol_b vss vss vdd vdd arr1 sky130_fd_sc_hd__nor2_2
 xcal0i arr0 vss vss vdd vdd arr0_b sky130_fd_sc_hd__inv_2
 xcal1i arr1 vss vss vdd vdd arr1_b sky130_fd_sc_hd__inv_2
@@ -288,11 +289,5 @@ xtun5_28 brn tbn5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xtun5_29 brn tbn5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xtun5_30 brn tbn5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xtun5_31 brn tbn5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-
-* WIRE ESTIMATES
-cwbsp bsp vss 4f
-cwbsn bsn vss 4f
-cwbfp bfp vss 4f
-cwbfn bfn vss 4f
 
 .ends troca_mdac

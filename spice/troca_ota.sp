@@ -23,7 +23,7 @@ xmkb kmid kmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.5
 xmpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmnpc pcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CMFB bias, a sixth-scale copy of one half circuit with its input at vcm
+* CMFB bias, a ninth-scale copy of one half circuit with its input at vcm
 * Its sink is diode-connected through the cascode, so cmb is the gate voltage at
 * which an output sink takes exactly the folded current. Widths stay at 2 um or
 * more, and the wide devices are split into fingers of the copy's width,
@@ -37,9 +37,9 @@ xmrc cmb ncas cmr vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xmrb cmr cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT PAIR
-* lvt at moderate inversion for 0.85 mS each at 60 uA. The tail is twelve separate
-* copies of the CMFB copy's tail, because the kit's corner threshold shift follows
-* each instance's total width, not its finger width.
+* lvt at moderate inversion for 1.3 mS each at 90 uA at ss_hot. The tail is
+* eighteen separate copies of the CMFB copy's tail, because the kit's corner
+* threshold shift follows each instance's total width, not its finger width.
 xmtail0 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,43 +52,58 @@ xmtail8 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.
 xmtail9 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail10 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail11 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmin1 drnn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.6 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.3
-xmin2 drnp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.6 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.3
+xmtail12 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail13 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail14 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail15 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail16 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail17 tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin1 drnn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.6 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
+xmin2 drnp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.6 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
 * Input cascodes keep the pair's output conductance off the fold nodes. The pair's
 * drains have about 1 V to spare, so this costs no output swing.
-xmkn foldn kcas drnn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.3
-xmkp foldp kcas drnp vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.3
+xmkn foldn kcas drnn vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
+xmkp foldp kcas drnp vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * FOLDED CASCODE
-* 130 uA tops leave 75 uA in each output branch at ss_hot. The regular-threshold
+* 215 uA tops leave 124 uA in each output branch at ss_hot. The regular-threshold
 * PMOS cascodes keep their output resistance at 0.2 V across, where lvt ones don't.
-xmtopn foldn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=528 l=2 nf=24 ad=74.8 as=82.4 pd=539 ps=581
-xmtopp foldp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=528 l=2 nf=24 ad=74.8 as=82.4 pd=539 ps=581
-xmpcn outn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=12 ad=27.84 as=32.5 pd=195.5 ps=228
-xmpcp outp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=12 ad=27.84 as=32.5 pd=195.5 ps=228
-xmncn outn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.3
-xmncp outp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.3
-* Five sixths of each sink sit on the copy's bias and one sixth on the CMFB, so the
-* control node carries a sixth of the gate area. Each part is the copy's sink.
+xmtopn foldn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=792 l=2 nf=36 ad=114.84 as=121.22 pd=802.44 ps=847.02
+xmtopp foldp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=792 l=2 nf=36 ad=114.84 as=121.22 pd=802.44 ps=847.02
+xmpcn outn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=18 ad=41.76 as=46.4 pd=293.22 ps=325.8
+xmpcp outp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=18 ad=41.76 as=46.4 pd=293.22 ps=325.8
+xmncn outn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xmncp outp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+* Seven of the nine units of each sink sit on the copy's bias and two on the CMFB.
+* Each unit is the copy's sink.
 xms0n sinkn cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms1n sinkn cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms2n sinkn cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms3n sinkn cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms4n sinkn cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms5n sinkn cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms6n sinkn cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms0p sinkp cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms1p sinkp cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms2p sinkp cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms3p sinkp cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms4p sinkp cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfn sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmfp sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms5p sinkp cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms6p sinkp cmb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmf0n sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmf1n sinkn ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmf0p sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmf1p sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SWITCHED-CAPACITOR CMFB
 xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* Minimum gates on ctrl so their charge injection stays near 1 mV.
-xsrn ctrl ps cmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Minimum gates on ctrl so their charge injection stays near 1 mV. The NMOS is lvt
+* because at ss_cold a regular one is nearly off with ctrl at 0.72 V, and the PMOS
+* stays regular because an lvt one leaks enough at 125 C to move the AC benches'
+* held control node.
+xsrn ctrl ps cmb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsrp ctrl psb cmb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT RESET

@@ -23,11 +23,14 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 | Path | What it holds |
 |---|---|
 | spice/ | the blocks as SPICE subcircuits: troca_bias, troca_ota, troca_comparator, troca_mdac, troca_clockgen (leaves), troca_stage and troca_loop (parents) |
+| layout/ | Magic scripts that draw troca_ota and troca_mdac (`make layout` writes build/gds) |
 | rtl/troca_ctrl.sv | the controller: frame sequencing, RSD correction, generate mode, escape and reseed, trim load |
 | tb/ | the controller's Icarus testbench and its single-vector wrapper for ngspice's d_cosim |
-| benches/ | ngspice decks, one a bench |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items (signoff/pending) |
-| doc/ | datasheet, design review table and design notes |
+| benches/ | ngspice decks, one a bench, and the control-language fit that the convert and stage decks share |
+| signoff/ | the sign-off configurations (the IP in troca.toml, the drawn blocks in troca_ota.toml and troca_mdac.toml), the locked limits and the list of open items (signoff/pending) |
+| tests/faults/ | planted faults, each a patch that a [[fault]] applies to a copy of the project |
+| scripts/ | run-time table of a sign-off run, the crossing runs, the layout pictures |
+| doc/ | datasheet, design review table, design notes, crossing runs and plots |
 
 ## Results
 
@@ -72,7 +75,7 @@ The table below is signoff's spec/table.md from the .ci/run of 2026-12-20 on a c
 
 ## Tools
 
-The project needs the `signoff` command installed on this machine, which judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The other tools are ngspice 45 with d_cosim, Icarus Verilog 13 and the sky130A PDK under PDK_ROOT.
+The project needs the `signoff` command installed on this machine, which judges every figure against the specification's limits, and runs DRC, LVS and extraction of the drawn blocks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The other tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout (whose Python module draws the layout pictures), and the sky130A PDK under PDK_ROOT.
 
 ## Commands
 
@@ -80,6 +83,8 @@ Convert at the typical corner (the trim search, then the zero input and eight DC
 
     make convert
 
-The whole test, as CI runs it (controller testbench, then `signoff run` on every configuration in signoff/):
+The whole test, as CI runs it (controller testbench, the drawn blocks' GDS, then `signoff run` on every configuration in signoff/):
 
     make test
+
+Outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, `make escape-check` seeds generate mode beyond full scale, and `make plots` draws the layout pictures in doc/plots.

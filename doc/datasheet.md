@@ -2,7 +2,7 @@
 
 TROCA converts a differential input of 1 Vpp full scale into a 9-bit code at 1 MS/s, and the same loop, left closed, gives random bits at 20 Mbit/s raw and 5 Mbit/s after decimation. It runs from 1.62 to 1.98 V over -40 to 125 C on SKY130, from a 10 MHz clock and three references (refp 1.15 V, refn 0.65 V, vcm 0.9 V).
 
-Every figure here is from ngspice on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and no figure is from the model, which is not built yet.
+Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every bench simulates their extracted netlists (capacitance only) in both stages. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. No figure is from the model, which is not built yet.
 
 ## Pins
 
@@ -24,7 +24,16 @@ In convert mode a frame is 10 clock cycles. Stage A samples the input in the sec
 
 In generate mode stage A takes one seed sample from the input, and the loop then runs closed. Each stage decides once a cycle, and each decision gives the raw bit hi XOR lo. An output bit is the parity of four raw bits 8 positions apart. After every seed the first 16 raw bits are dropped and rnd_valid stays low until the parity logic holds only later bits. Two successive equal non-zero decisions mean the residue has left the map's invariant interval; the controller then reseeds stage A with one sample in the calibration arrangement and pulses escape.
 
-Until the start-up calibration is built, the trim codes are loaded through trim_load. The benches compute them from each run's measured gain G and DAC step VD, since VD/G = Vref Cs/(Cs + Cf) whatever the OTA's gain, and load the code nearest Cf = Cs.
+Until the start-up calibration is built, the trim codes are loaded through trim_load. The benches compute them from each run's measured gain G and DAC step VD at two codes, since VD/G = Vref Cs/(Cs + Cf) whatever the OTA's gain, and load the code nearest Cf = Cs.
+
+## Drawn blocks
+
+| Block | Size (um) | DRC | LVS | Own row on the extracted netlist |
+|---|---|---|---|---|
+| troca_ota | 110.1 x 158.4 | clean (KLayout and Magic) | 73 devices, 12 ports | open-loop DC gain with its load, 72 dB or more |
+| troca_mdac | 202.6 x 141.5 | clean (KLayout and Magic) | 304 devices, 32 ports | Cf/Cs at trim code 32 within 1 %, summing-node to own-output coupling within 0.1 fF |
+
+Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, with the 6-bit trim array and its bridge beside them and the P and N halves mirrored. The OTA's input pair, tail units and sink units are common-centroid rows. Pictures: doc/plots/troca_ota_layout.png and doc/plots/troca_mdac_layout.png (`make plots`, from the GDS that `make layout` writes).
 
 ## Results
 

@@ -16,9 +16,10 @@
 - Fix: Vref is read at the end of each amplify phase, where the DAC switches have settled, as the MDAC sees it.
 
 ## Open: calibration residue and the trim formula differ by one step
-- Seen: at tt the charge-redistribution residues of both stages (codes 16 and 32, both arrangements) place m = 0 at code 33.0, while Vref G / VD - 1 places it near code 34. The residues sit 0.34 to 0.49 mV below m Vref from the measured gain and DAC step, about 0.09 % of Vref.
-- Tried: strobing the comparators on the fall of ps instead of pse, in case their kick on selp reached the sampled charge. The difference stayed the same (0.34 to 0.49 mV), so the kick is not the cause, and the strobe stays on pse.
-- The own row cal_check holds the two within 0.5 mV and misses at tt (0.507 mV), so it stands in signoff/pending. The cause of the remaining 0.09 % is not found yet.
+- Seen: at tt the charge-redistribution residues of both stages sit 0.3 to 0.5 mV (about 0.1 % of Vref) below m Vref from the measured gain and DAC step, so the formula's code is about one step above the code that the residues null. Strobing the comparators on ps instead of pse changed nothing, and neither did reltol 1e-4, reading Vref at the DAC's bottom plates, or reading stage A's output at the instant B's top plates open.
+- Cause: the clock generator's complement phases lag the true ones by about 90 ps at tt, because they pass one more predriver. When the top-plate switches (and the bridge resets) open, their NMOS turns off that much before their PMOS, and in that window the charge left on the summing node follows the input through the signal-dependent bottom-plate path. The fitted G reads about 0.045 % low while VD does not move, so Vref G / VD - 1 reads Cf/Cs 0.1 % low. The residue barely moves (under 0.04 mV), because Cs and Cf sample opposite references. On the MDAC alone with every switch ideal but the phases skewed by 90 ps, the disagreement is 0.45 mV; with no skew it is 0.014 mV.
+- Runs that show it (stage bench at tt): top-plate and bridge resets made NMOS-only with the clock unchanged gave 0.021 and 0.024 mV, and the formula's codes (32.64, 32.66) agreed with the residues' zero (32.65). Complements switching with the true phases fixed stage A (0.039 mV) and left 0.37 mV in B, which points at a comparator strobe coinciding with the top-plate opening.
+- Fix: not made yet. The two candidates are NMOS-only top-plate and bridge resets in the MDAC (these nodes sit at vcm, but the NMOS's drive at ss_cold with 0.72 V over a 0.9 V source has still to be shown) or complement phases that switch with the true ones, with the comparator strobe moved clearly after the top plates open. Either changes a drawn block. The skew also lowers the real conversion gain by about 0.045 %, which the calibration does not see.
 
 ## Controller lost after a reset
 - Seen: the convert bench's conversion transient, run after `alterparam` and `reset` to load the found trim code, printed "mismatched XSPICE/co-simulator input counts: 20/0", and the controller no longer answered.
@@ -26,11 +27,26 @@
 - Fix: the convert bench runs one transient. It stops after the search frames, the found code is set with `alter` on DC sources in series with the trim word's search sources, and the run resumes to load it through trim_load and convert. Benches without the controller keep using `alterparam` and `reset`.
 
 ## Controller benches run at half speed
-- Seen: with the controller's bridges in the deck, the loop takes about 2.4 times as many time points (8,250 against 3,415 for 1.3 us), and the convert and generate benches run near 150 s a microsecond.
-- Cause: the presence of any XSPICE event-driven instance changes ngspice's time stepping. A single adc_bridge on a static node gave the same increase, and neither the bridges' delays nor the comparator inputs made a difference.
-- Fix: none found. The convert bench was shortened to 15.4 us by fitting gain and DAC step over whole frames of the free-running loop, and the stage bench, which needs no controller, carries the mismatch samples.
+- Seen: with the controller's bridges in the deck, the loop takes about 2.4 times as many time points (8,250 against 3,415 for 1.3 us), and the convert and generate benches ran near 150 s a microsecond.
+- Cause: ngspice sets trtol to 1 whenever an XSPICE instance is in the deck, unless the variable xtrtol is set. A single adc_bridge on a static node gave the same increase.
+- Fix: the convert and generate decks set xtrtol to 7, the analog default, ahead of the transient. The convert bench at tt loaded the same codes before and after, with the gains within 0.0001.
 
-## Open: trim search too early at ss_cold
-- Seen: at ss_cold the convert bench's first search frame (frame 1, code 16) fitted gains of 1.03 and 0.91, so the bench loaded codes 63 and 48 and the gain after trim came out at 1.9655 and 1.9786. The second search frame (frame 3, code 48) fitted normal gains (1.9783 and 1.9791), and the stage bench, which fits from its fifth cycle with the trim set from the start, finds code 31 there.
-- Cause: the loop had not settled by frame 1 at ss_cold. With the controller's event-driven instances ngspice takes its operating point by another algorithm, and the deck started from a state in which the reference sources carried 1 mA. What was still moving in frame 1 was not saved, so the slow node is not identified yet.
-- Fix to try: one more warm-up frame ahead of the search, and a check on the fit's residual that voids a search frame whose points do not fit a straight line.
+## Bench time
+- Seen: a whole CI run took 78 minutes and 551 core-minutes of bench runs, past a two-hour limit on two cores.
+- Cause: besides trtol, the convert bench ran 15.4 us a corner with two search frames of ten cycles, the stage bench ran four transients a corner and three a mismatch sample, and every run carried a full warm-up.
+- Fix: xtrtol as above; the searches fit five or six cycles a code; the stage bench runs its search, the loaded code and the calibration samples in one transient, stops there in a mismatch sample, and measures settling against half the clock rate (100 ns amplify phases, over ten time constants at every corner); generate mode starts in cycle 4. A larger largest time step (2 ns) moved the stage bench's fitted gains by up to 0.02 %, so the decks that fit gains keep 1 ns, and only the generate bench uses 2 ns.
+
+## Trim search too early at ss_cold
+- Seen: at ss_cold the convert bench's first search frame fitted gains of 1.03 and 0.91, so the bench loaded codes 63 and 48 and the gain after trim came out at 1.9655 and 1.9786.
+- Cause: stage B's output common mode started at 0.31 V and took about 2 us to reach vcm. The operating point is taken in B's amplify phase, where the CMFB's control node has no DC path, and at ss_cold the minimum regular-threshold switches that reset that node in the sampling phase barely conduct (1.62 V on the gate, the node near 0.72 V), so the node kept most of its error from one cycle to the next. With B's output common mode that low, stage A's comparators, which watch B's output in loop mode, only saw their threshold pair and decided 0 whatever the input, and the loop ran to the rails. The bias and the threshold taps were settled within 200 ns.
+- Fix: the convert and stage benches fit every search segment with a least-squares residual check. A segment whose points leave more than 2 mV rms (a working loop leaves 0.02 to 0.5 mV) prints an error line, which voids the run, so a frame like that can never load a code again. The reset switches of the control node are dealt with in the OTA notes.
+
+## Calibration arrangement decoded from the unlatched cal_pol
+- Seen: with cal_pol changed on a rising clock edge, stage B's calibration residue came out at -75 mV where m Vref was -0.1 mV. Stage A's was normal.
+- Cause: the arrangement-0 decode (xcal0) took cal_pol straight from the port, while arrangement 1 took the latched pol. A rising edge falls in B's sampling phase, so both arrangements' switches opened in the middle of B's calibration sample. The old stage bench changed cal_pol on falling edges for B, which hid it.
+- Fix: both decodes take the latched pol. The stage bench now changes cal_pol on a rising edge, in B's sampling phase.
+
+## Control vectors lost after a reset
+- Seen: after `alterparam` and `reset`, the stage bench's loop stopped with "vector segment is not available".
+- Cause: vectors made with `let` after a transient belong to that transient's plot, and the next transient makes a new current plot.
+- Fix: every vector that lives across transients is made before the first one, in the constant plot.

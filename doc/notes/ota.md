@@ -4,31 +4,34 @@
 troca_ota is an NMOS-input (lvt) folded cascode with a switched-capacitor CMFB. The headroom at 1.62 V and 125 C is the whole problem, so the devices are partitioned as follows.
 
 - The input pair has about 1 V to spare, so it gets lvt cascodes (gate kcas, the tail's gate voltage plus one cascode's gate-source voltage). They take the pair's output conductance off the fold nodes and leave the pair 0.5 V across it.
-- The PMOS tops (528/2) run at 0.25 uA/um, near weak inversion, with 0.14 V saturation voltage at ss_hot and 0.28 V across them.
-- The PMOS cascodes are regular-threshold (192/1). Their gate (pcas) comes from a small diode, and at ss_cold it rests near vss.
-- The NMOS sinks (48/1 in six units) have 0.32 V across them at ss_hot, set by a weak diode on ncas.
-- Five of the six sink units sit on cmb, the bias from a sixth-scale copy of one half circuit, and one sits on the CMFB control node.
-- Every current-setting device that the copy must match is a separate instance of the copy's device (the tail is twelve 2 um units, each sink six 8 um units).
+- The PMOS tops (792/2) run at 0.25 uA/um, near weak inversion, with 0.14 V saturation voltage at ss_hot and 0.28 V across them.
+- The PMOS cascodes are regular-threshold (288/1). Their gate (pcas) comes from a small diode, and at ss_cold it rests near vss.
+- The NMOS sinks (72/1 in nine units) have 0.32 V across them at ss_hot, set by a weak diode on ncas.
+- Seven of the nine sink units sit on cmb, the bias from a ninth-scale copy of one half circuit, and two sit on the CMFB control node.
+- Every current-setting device that the copy must match is a separate instance of the copy's device (the tail is eighteen 2 um units, each sink nine 8 um units).
+- The CMFB resets ctrl to cmb in the sampling phase through a minimum-size switch whose NMOS is lvt.
+
+The OTA draws 493 uA at tt from its 10 uA bias, and each output branch carries 120 uA.
 
 ## Results
-Figures at the four corners with troca_bias on the AC benches. Settling and the output common mode come from the scratch transient decks (full-scale step, 0.5 V differential, real load, error against the end of a 347 ns amplify phase).
+Figures at the four corners with troca_bias. The AC figures come from ota_loop and cm_loop as they were then, loaded by a copy of the MDAC's network (see AC benches loaded by the drawn MDAC); the figures with the drawn MDAC are in the datasheet. The loop figures come from build/ota_settle/settle_gear.sp, stage A at trim code 32 in the loop at 10 MHz against a quarter-rate run, over cycles 4 to 11 (outputs of 0.1 and 0.2 V). That deck is build/ota_settle/settle.sp with method=gear, because the trapezoidal runs ring (see below). Each waveform is averaged over 2 ns around the sample. The gain row is G at 10 MHz over G at the quarter rate, less one, where G comes from a fit of out = G vin - D VD + offset.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
 | DC gain (dB) | 78.7 | 76.2 | 77.0 | 78.7 | 72 or more |
-| Phase margin (deg) | 73.8 | 81.2 | 84.6 | 69.8 | 65 or more |
-| Unity-gain frequency (MHz) | 51.5 | 41.4 | 47.0 | 65.8 | |
-| CM loop phase margin (deg) | 93.5 | 98.4 | 96.1 | 91.8 | 60 or more |
-| CM loop unity gain (MHz) | 12.7 | 10.7 | 11.1 | 15.1 | |
-| Settling error at 40 ns (%) | 0.003 | 0.035 | 0.026 | 0.002 | 0.02 |
-| Output common mode at 40 ns (mV) | +0.6 | -1.8 | -2.7 | +2.1 | within 10 |
-| Output common mode in the amplify phase (mV) | -8.4 to +1.0 | -11.8 to -1.1 | -8.3 to -1.5 | -7.2 to +2.3 | |
-| OTA supply (uA) | 354 | 364 | 245 | 370 | 300 planned |
-| Input noise (uV rms) | 199 | 247 | 209 | 175 | |
+| Phase margin (deg) | 68.7 | 77.1 | 77.5 | 64.1 | 65 or more |
+| Unity-gain frequency (MHz) | 67.3 | 55.8 | 66.3 | 84.6 | |
+| CM loop phase margin (deg) | 92.5 | 97.8 | 95.6 | 90.7 | 60 or more |
+| CM loop unity gain (MHz) | 15.8 | 13.8 | 14.2 | 18.1 | |
+| Output common mode, AC benches (mV) | -0.10 | -0.12 | +0.01 | -0.20 | within 10 |
+| Loop, worst error at 49 ns (mV) | 0.011 | 0.016 | 0.057 | 0.007 | |
+| Loop, worst error at 49 ns (% of that output) | 0.005 | 0.017 | 0.057 | 0.004 | 0.02 |
+| Loop, gain at 10 MHz against the quarter rate (%) | +0.003 | -0.001 | +0.001 | +0.002 | within 0.02 |
+| Loop, output common mode from 10 to 49 ns (mV) | +1.1 to +3.3 | -3.2 to -0.9 | +0.2 to +5.3 | +2.1 to +6.3 | within 10 |
+| OTA supply (uA) | 493 | 508 | 342 | 515 | |
+| Input noise (uV rms) | 212 | 264 | 229 | 188 | 250 |
 
-The range over the amplify phase excludes its first 10 ns, where the output common mode dips while the phases switch.
-
-Over the output swing at ss_hot, the open-loop DC transfer gives the following. The closed-loop error is the static error at beta 0.44, offset removed.
+Over the output swing at ss_hot, the open-loop DC transfer of the twelve-unit design gives the following. The current densities have not changed since, and neither has the DC gain. The closed-loop error is the static error at beta 0.44, offset removed.
 
 | Outputs a side | Incremental gain (dB) | Closed-loop error (%) |
 |---|---|---|
@@ -45,6 +48,12 @@ Over the output swing at ss_hot, the open-loop DC transfer gives the following. 
 - With the CMFB hold source on the control node through 1 TOhm, the output common mode read -900 mV at tt and -290 mV at ss_hot.
 - Cause: ngspice's junction gmin (1e-12 S a junction) on the control node's reset switch is as strong as 1 TOhm, and at 125 C so is the real junction leakage.
 - Fix: the AC benches set gmin to 1e-15 and drive the control node through 1 GOhm. The hold path then fades out near 1 kHz, far below either loop's crossover.
+- Later, with the lvt reset switch on ctrl and the real MDACs on the summing nodes, the output common mode read 167 mV at ss_hot with the summing nodes held through 1 TOhm, and 10.6 mV with 1 GOhm. Both hold paths (ctrl and the summing nodes) now go through 100 MOhm, which leaves 0.7 mV at ss_hot and fades out near 10 kHz.
+
+## AC benches loaded by the drawn MDAC
+- Seen: ota_loop and cm_loop loaded the OTA with a copy of the MDAC's network in kit devices, one switch in each path, which predicted 51.5 MHz at tt where the loop settled as if it had much less.
+- Cause: the copy left out the next stage's mode, calibration-select and top-plate switches and the trim array's parasitics, so it was lighter than the real load.
+- Fix: both benches include benches/ota_network.sp, which puts the stage's own troca_mdac (amplify phase held, trim code 32, D = 0) around the OTA and the next stage's troca_mdac, troca_ota and comparators (sampling phase held, loop mode) on its outputs. With the drawn MDAC in the configuration both are the extracted netlists. The unity-gain frequency at tt reads 43 MHz with the eighteen-unit OTA.
 
 ## Replica bias for the CMFB off by 25 to 70 mV
 - A fifth- or tenth-scale copy of one output branch set the control node's bias, and the output common mode settled 25 to 70 mV low.
@@ -82,9 +91,30 @@ Over the output swing at ss_hot, the open-loop DC transfer gives the following. 
 - The decks used to open the summing-node reset with the bottom plates. They now open it 0.5 ns earlier, as the MDAC does. The summing nodes still take a 65 mV differential kick from the bottom-plate switches, and the outputs still start about 0.25 V the wrong way in the first nanosecond of the amplify phase.
 - Holding the output reset on pab (through the non-overlap gaps) kept the outputs within 22 mV through the gap, but gained only 0.035 to 0.033 %. It was not kept, because it moves the reset edge against the next stage's sampling.
 - After slewing the error falls with a 4.3 ns time constant, then with about 9 ns below 0.1 %. That slow tail is what misses the budget.
+- Eighteen tail units instead of twelve (1.5 times every branch current at the same densities) are the fix of the next section. The OTA now draws 493 uA at tt.
+
+## Loop settling slower than the AC bench at ss_cold
+- Seen: in the loop at ss_cold, stage A's error fell with a 6.4 to 7.3 ns time constant and was 0.2 to 0.4 mV at 49 ns (up to 0.29 % of a 0.1 V output), while ota_loop gave 47 MHz (3.4 ns). Just before the amplify phase, the OTA's bias and internal node voltages in the loop are within 1.2 mV of those on ota_loop, so the two run at the same operating point.
+- Cause: in the loop, A's output reaches B's Cs and Cf through three switches in series (B's mode switch, its calibration-select switch and its sampling switch), and their top plates reach vcm through B's top-plate switch. Each reaches 1.5 kOhm at ss_cold around 0.9 V. The loop's dominant closed-loop time constant is then about 1/(2 pi fu) plus that path's R C, 3.4 plus about 3 ns. ota_loop models one switch only.
+- Two checks confirm it. With an ideal 50 Ohm switch across every MDAC transmission gate (a diagnostic copy of the MDAC), the time constant at ss_cold fell to 3.6 ns. On ota_loop, 1.5 and 3 kOhm added in series with the next stage's load raised the small-step tail from 4.3 to 5.6 and 6.9 ns.
+- Fix: every branch current is 1.5 times larger at the same current densities, so the bias voltages, the operating point and the DC gain are unchanged. The unity-gain frequency at ss_cold rises from 47 to 66 MHz and the loop time constant falls to about 5 ns. Only the 1/(2 pi fu) term can be reduced from the OTA. The R C term belongs to the MDAC's switches.
+- Widening every MDAC switch four times (a diagnostic) gave 9 ns instead, because the extra junction capacitance on the summing node lowers the feedback factor.
+- Holding ibias, nb, kcas, ncas, pcas and cmb with 1 nF each (a diagnostic) left the worst error at ss_cold at 0.059 mV against 0.057 mV without, so the bias lines no longer add to it.
+
+## CMFB reset switch nearly off at ss_cold
+- Seen: at ss_cold stage B's output common mode started at 0.07 V from the operating point of the settle deck and was still at 0.58 V after 900 ns. A convert run took about 2 us to recover. Stage A's output common mode sagged to 0.878 V in the amplify phase.
+- Cause: ctrl is reset to cmb through a minimum transmission gate. With ctrl near 0.72 V and the gates at 1.62 V, the regular NMOS has 0.9 V of gate drive against a 1.0 V threshold (minimum width, body effect, -40 C) and conducts 2.8 uS, and the regular PMOS is off. Against the control node's 0.25 pF that is a 90 ns time constant in a 48 ns phase.
+- Fix: the NMOS is lvt (0.42/0.15), with a 0.85 V threshold and 43 uS there. From the same start, B's output common mode is within 1.2 mV of vcm from 500 ns on, and A's stays within 0.900 to 0.906 V through the amplify phase.
+- An lvt PMOS as well (0.42/0.35) moved cm_error on both AC benches from -0.1 to +5.8 mV at ss_hot, because its leakage at 125 C pulls the held control node through the benches' 1 GOhm. The PMOS stays regular-threshold, since the lvt NMOS alone resets ctrl at ss_cold, where the gate drive is least.
+
+## Trapezoidal ringing in the settle deck
+- Seen: the differential output alternates by up to 0.09 mV from one time point to the next at ss_cold (0.5 ns steps), so the error read at 49 ns moves by up to 0.045 mV with the point it falls on. At tt, where the exponential has long died out, the same deck still reads 0.023 % on one cycle.
+- Cause: ngspice's trapezoidal integration rings at the maximum step on this circuit.
+- Fix: the loop figures in the table are taken with method=gear (build/ota_settle/settle_gear.sp), which shows no ringing. With gear at ss_cold the worst cycle reads 0.054 mV where the trapezoidal run read 0.099 mV.
 
 ## Open
-- Settling at ss_hot is 0.035 % at 40 ns (0.02 % budget). The 9 ns tail and the wrong-way start after the phase change still need explaining. More tail units than twelve would take the OTA past 0.4 mA.
+- Settling at ss_cold in the loop misses the per-cycle figure. The worst cycle is 0.057 mV on a 0.1 V output (0.057 %), although the gain at 10 MHz is within 0.001 % of the quarter-rate gain. The error is 0.01 to 0.06 mV on 0.1 and 0.2 V outputs alike, so it is not proportional to the output and barely moves the fitted gain. The remaining time constant is about 2.4 ns of OTA and 3 ns of switch R C in the next stage's sampling path, so the MDAC's switches set what is left. Twenty tail units gave 0.047 mV (0.045 %) at ss_cold for 62.6 deg at ff_cold and 0.1 mW more, so they were not kept.
+- The phase margin at ff_cold is 64.1 deg against the 65 deg design target (55 deg limit).
 - The swing from 0.55 to 1.25 V a side is not linear at 1.62 V (51 dB at the ends, 0.11 % closed-loop error). The full-scale residue (0.65 to 1.15 V) keeps 68 dB and 0.044 %.
-- The OTA draws 354 uA at tt against the 300 uA planned.
-- Input-referred noise rose from 157 to 199 uV rms at tt with the wider tops.
+- The OTA draws 493 uA at tt against the 300 uA planned.
+- Input-referred noise is 212 uV rms at tt and 264 uV rms at ss_hot, above the 250 uV budget there.

@@ -25,3 +25,54 @@
 - Tried: triode input devices under a latch with a clocked PMOS top, which sums the four conductances linearly and moves little charge.
 - Seen: at ss_cold both outputs stalled near 0.6 V for several ns and then resolved the wrong way.
 - Cause: at 1.62 V and -40 C the latch NMOS needs its gates near 0.8 V before the inputs have any say, and the triode devices then carry almost no current.
+
+## Results
+Figures from benches/comparator.sp and benches/comparator_offset.sp on the schematic, with the slow shared tail above.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| Decision time at 5 mV overdrive (ns) | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 |
+| Wrong decisions | 0 | 0 | 0 | 0 | 0 |
+| Kick on the 50 kOhm taps (mV) | 24.1 | 21.1 | 18.7 | 27.8 | |
+| Power of one comparator (uW) | 1.49 | 1.34 | 1.17 | 1.68 | |
+| Systematic offset (mV) | +1.4 | | | | |
+| Offset over 20 mismatch samples (mV) | mean +2.1, sigma 12.3 | | | | sigma 5 |
+
+The offset bench finds the trip point of the upper comparator with a redundant binary search in one transient. Three idle decisions come first, then sixteen steps shrinking by 0.6 from 32 mV. It takes about 20 s of CPU a sample.
+
+## Offset over mismatch
+- Seen: over 20 fixed-seed samples at tt the offset spans -20.5 to +21.6 mV, a sigma of 12.3 mV against the 5 mV budget.
+- Cause: four 3 x 0.5 um devices and the 1 x 0.15 um latch devices in the kit's mismatch model. The area estimate of 6 mV was low.
+- Fix: not done. Halving the sigma by area needs about four times the pair area, which breaks the 20 fF input budget and quadruples the channel charge that the 1 kOhm source must supply.
+
+## Signal common mode sets the weight of the signal pair
+- Seen: during the first 0.5 ns of a decision the signal common mode dips 12.6 mV below the threshold common mode (tt). The pair drains move the wrong way for a +5 mV input until about 0.8 ns, and only the long integration of the slow tail brings them back.
+- Cause: both pairs share one tail and run near weak inversion while the tail falls. The common-mode kick through 1 kOhm is much larger than on the threshold pins with their 240 fF, so the tail current moves from the signal pair to the threshold pair and the signal difference loses weight. The taps also sit about 3 mV above 0.9 V in common mode from the kick history.
+- Fix (partial): a separate tail for each pair holds the split of the current. With two 0.5 x 0.75 um tails the systematic offset at ss_hot is 1.1 mV against 4.0 mV for one 1 x 0.75 um tail of the same current, at about the same speed. This variant still misses at ss_cold (below), so the circuit keeps its single slow tail for now.
+
+## Attempts at a 1.5 ns decision
+Each attempt was run on the decision bench and the offset bench without mismatch.
+
+| Variant | ss_hot (ns) | Errors | Systematic offset (mV) |
+|---|---|---|---|
+| Shared tail 1 x 0.75 um | 1.54 | 0 at ss_hot | +4.0 at ss_hot |
+| Shared tail 4 x 0.15 um | no decision measured | 4 at tt and ss_hot | |
+| Fast tail with lvt dummies on strobe | no decision measured | 4 at tt and ss_hot | |
+| Boost tail after an inverter delay | no decision measured | 4 at tt and ss_hot | +39 at tt |
+| Boost tail switched by the pair drains | 1.82 | 2 at tt | +3.3 at tt |
+| Double-tail latch | no decision measured | 2 at tt and ss_hot | +11.0 at tt |
+| Split tails 0.5 x 0.75 um | 1.58 | 2 at ss_cold | +2.3 tt, +1.1 ss_hot, +4.1 ss_cold, +0.5 ff_cold |
+| Split tails 0.6 x 0.75 um | 1.47 | 2 at ff_cold | +1.9 ss_hot, +4.7 ff_cold |
+| Split tails 0.75 x 0.75 um | 1.37 | 2 at tt and ff_cold | +3.1 ss_hot, +4.0 tt, +5.0 ff_cold |
+
+### Lvt dummies to cancel the kick
+- Seen: with a 4 um tail and a 2 x 0.5 um lvt device on each input whose source and drain sit on the strobe, the signal difference rose by 7 mV at 0.1 ns and fell by 15 mV at 0.3 ns, and the +-5 mV cases were still decided wrong.
+- Cause: the dummy channels vanish when the strobe passes about 0.45 V, some 0.15 ns before the tail pulls the pairs into inversion, so the two charges reach the 1 kOhm source at different times.
+
+### Boost tail
+- Seen: a second, strong tail switched on 0.4 ns after the strobe gave +39 mV of systematic offset at tt. Switched instead by two PMOS devices on the pair drains, it came on only when the drains were near 0.9 V at ss_hot and pulled both latch nodes down together (1.82 ns).
+- Cause: the differential kick is not over once the tail starts to fall. The pairs stay in weak or moderate inversion down to about 0.3 V on the tail, and a fast drop from there draws the same compressing charge as a fast tail.
+
+### Double-tail latch
+- Seen: the latch resolved at 0.8 ns at tt, the wrong way for +5 mV, with wrong decisions at tt and ss_hot.
+- Cause: the separate latch commits while the pair drains still carry the early imbalance from the common-mode kick, which the StrongARM would have integrated away.

@@ -34,7 +34,7 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the .ci/run of 2026-12-20 on a clean clone (schematic netlists with estimated wire loads, all four corners, verdict SIGNOFF OPEN). The cal_check row was judged there against 1 mV; its own limit is 0.5 mV, and the row is shown here against that limit with the same figures. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
+The table below is signoff's spec/table.md from the .ci/run of 2026-12-20 on a clean clone (schematic netlists with estimated wire loads, all four corners, verdict SIGNOFF OPEN). It predates the drawn OTA and MDAC; the figures of the clean-clone run of 2026-12-21, with both extracted into the loop, are in doc/datasheet.md, section Results. The cal_check row was judged there against 1 mV; its own limit is 0.5 mV, and the row is shown here against that limit with the same figures. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -37,46 +37,117 @@ Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, wit
 
 ## Results
 
-Figures from the .ci/run of 2026-12-20 on a clean clone, on the schematic netlists.
+Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 (ngspice on the extracted OTA and MDAC and the schematic bias, comparators and clock generator). The convert run at ff_cold had not finished when this page was written, so its column is empty for convert's rows. Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Interstage gain after trim, stage A / B (convert) | 1.9980 / 1.9977 | 1.9972 / 1.9971 | 1.9655 / 1.9786 | 1.9999 / 1.9985 | 1.996 to 2.004 |
-| Largest code error of the eight DC inputs (LSB) | 0 | 0 | 3 | 1 | 2 |
-| Interstage gain over 10 mismatch samples (stage bench) | 1.9969 to 1.9990 | | | | 1.996 to 2.004 |
-| Raw fraction of ones over 100 cycles | 0.47 | 0.40 | 0.565 | 0.495 | 0.38 to 0.62 |
+| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9981 | 1.9988 / 1.9984 | 1.9990 / 1.9971 | | 1.996 to 2.004 |
+| Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | | 2 |
+| Interstage gain over 10 mismatch samples (stage bench) | 1.9957 to 1.9996 | | | | 1.996 to 2.004 (missed) |
+| Raw fraction of ones over 100 cycles | 0.49 | 0.415 | 0.54 | 0.38 | 0.38 to 0.62 |
 | Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
-| OTA phase margin (deg) | 73.8 | 81.2 | 84.6 | 69.8 | 55 |
-| OTA DC gain (dB) | 78.7 | 76.2 | 77.0 | 78.7 | 72 (budget) |
-| Common-mode loop phase margin (deg) | 93.5 | 98.4 | 96.1 | 91.8 | 45 |
-| Bias start-up after the supply's 90 % point (us) | 0 | 0 | 0 | 0 | 10 |
+| OTA phase margin with the drawn MDAC as its load (deg) | 76.8 | 84.8 | 84.6 | 72.8 | 55 |
+| OTA unity-gain frequency (MHz) | 43.3 | 36.9 | 47.6 | 53.4 | |
+| OTA DC gain (dB) | 79.1 | 76.5 | 77.5 | 79.3 | 72 (budget) |
+| Common-mode loop phase margin (deg) | 98.4 | 104.0 | 101.1 | 97.3 | 45 |
 | Bias current (uA) | 10.5 | 10.8 | 7.3 | 11.0 | 10 +-35 % (budget) |
-| Settling error at 10 MHz, trim code 32 (%) | -0.005 | 0.053 | 0.159 | -0.021 | 0.02 (budget) |
-| Comparator decision at 5 mV (ns) | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 (budget) |
+| Bias start-up after the supply's 90 % point (us) | 0 | 0 | 0 | 0 | 10 |
+| Settling error at 10 MHz against half rate, A / B (%) | 0.022 / -0.001 | 0.006 / 0.013 | 0.080 / 0.096 | 0.010 / 0.012 | 0.02 (missed at tt and ss_cold) |
+| Calibration residue against m Vref, A / B (mV) | 0.34 / 0.34 | 0.01 / 0.28 | 499.6 / 498.5 | 0.05 / 0.31 | 0.5 (missed at ss_cold) |
+| Calibration residue at code 22, one arrangement (mV) | 5.34 | 4.58 | 4.50 | 6.03 | 2.5 to 8.5 |
+| Comparator decision at 5 mV (ns) | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 (budget, missed) |
+| Comparator offset, sigma over 20 samples (mV) | 12.3 | | | | 5 (budget, missed) |
+| Non-overlap gap (ns) | 1.39 | 1.98 | 2.31 | 1.04 | 0.8 to 3 |
 | Switch resistance, worst over 0.65 to 1.15 V (Ohm) | 473 | 765 | 1517 | 192 | 2000 |
-| Power in convert mode (mW) | 1.39 | 1.28 | 0.88 | 1.60 | 5 at tt |
+| Power in convert mode (mW) | 1.89 | 1.74 | | | 5 at tt |
 
-At ss_cold the convert bench's trim search measured its first code before the loop had started and loaded codes 63 and 48. The stage bench, whose search starts later, finds code 31 there.
+Noise. The OTA's input-referred noise in the amplify phase, from .noise on ota_loop with its real load, is 170 uV rms at tt (142 to 223 uV over the corners, same run). ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
 
-The input-referred noise of the OTA in the amplify phase, from .noise, is 199 uV rms at tt (175 to 247 uV over the corners). ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
+Power. The OTAs draw about 0.49 mA each at tt, 1.5 times the plan's 0.3 mA, which buys their settling at ss_cold.
+
+Corner crossings outside CI are in doc/crossings.md.
 
 ## Run times
 
-Wall time of each bench run in the .ci/run of 2026-12-20 on 8 cores (from scripts/runtimes.tcl on its output folder). The spec check took 64.5 minutes and the whole CI run about 67.
+Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtimes.tcl on its output folder, taken while the convert run at ff_cold was still going (its line counts to that moment, over 75 minutes). Each run is one ngspice process on one thread, so the sum is in core-minutes. For the first 20 minutes three other convert runs shared the machine.
 
-| Bench | Runs | Longest run (min) |
+| Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | 4 | 2.2 |
-| clockgen | 4 | 0.3 |
-| cm_loop | 4 | 0.0 |
-| comparator | 4 | 0.9 |
-| convert | 4 | 45.7 |
-| ctrl_cosim | 4 | 0.1 |
-| generate | 4 | 35.9 |
-| logic | 1 | 0.0 |
-| ota_loop | 4 | 0.0 |
-| stage | 14 | 13.2 |
-| startup | 4 | 0.0 |
-| switch | 4 | 0.2 |
+| cal_residue | ff_cold | 3.4 |
+| cal_residue | ss_cold | 3.2 |
+| cal_residue | ss_hot | 2.9 |
+| cal_residue | tt | 3.0 |
+| clockgen | ff_cold | 0.2 |
+| clockgen | ss_cold | 0.2 |
+| clockgen | ss_hot | 0.2 |
+| clockgen | tt | 0.3 |
+| cm_loop | ff_cold | 0.5 |
+| cm_loop | ss_cold | 0.6 |
+| cm_loop | ss_hot | 0.7 |
+| cm_loop | tt | 0.4 |
+| comparator | ff_cold | 0.7 |
+| comparator | ss_cold | 0.7 |
+| comparator | ss_hot | 0.7 |
+| comparator | tt | 0.7 |
+| comparator_offset | tt_sample_1 | 0.3 |
+| comparator_offset | tt_sample_2 | 0.3 |
+| comparator_offset | tt_sample_3 | 0.3 |
+| comparator_offset | tt_sample_4 | 0.2 |
+| comparator_offset | tt_sample_5 | 0.3 |
+| comparator_offset | tt_sample_6 | 0.3 |
+| comparator_offset | tt_sample_7 | 0.3 |
+| comparator_offset | tt_sample_8 | 0.3 |
+| comparator_offset | tt_sample_9 | 0.3 |
+| comparator_offset | tt_sample_10 | 0.3 |
+| comparator_offset | tt_sample_11 | 0.3 |
+| comparator_offset | tt_sample_12 | 0.2 |
+| comparator_offset | tt_sample_13 | 0.3 |
+| comparator_offset | tt_sample_14 | 0.3 |
+| comparator_offset | tt_sample_15 | 0.2 |
+| comparator_offset | tt_sample_16 | 0.2 |
+| comparator_offset | tt_sample_17 | 0.3 |
+| comparator_offset | tt_sample_18 | 0.3 |
+| comparator_offset | tt_sample_19 | 0.2 |
+| comparator_offset | tt_sample_20 | 0.3 |
+| convert | ff_cold | 28.4 |
+| convert | ss_cold | 51.3 |
+| convert | ss_hot | 37.0 |
+| convert | tt | 46.0 |
+| ctrl_cosim | ff_cold | 0.1 |
+| ctrl_cosim | ss_cold | 0.1 |
+| ctrl_cosim | ss_hot | 0.1 |
+| ctrl_cosim | tt | 0.1 |
+| generate | ff_cold | 24.8 |
+| generate | ss_cold | 23.3 |
+| generate | ss_hot | 20.0 |
+| generate | tt | 28.2 |
+| logic | tt | 0.0 |
+| ota_loop | ff_cold | 1.0 |
+| ota_loop | ss_cold | 1.0 |
+| ota_loop | ss_hot | 1.0 |
+| ota_loop | tt | 1.1 |
+| stage | ff_cold | 14.7 |
+| stage | ss_cold | 10.9 |
+| stage | ss_hot | 8.3 |
+| stage | tt | 10.8 |
+| stage | tt_sample_1 | 8.8 |
+| stage | tt_sample_2 | 9.1 |
+| stage | tt_sample_3 | 8.5 |
+| stage | tt_sample_4 | 8.9 |
+| stage | tt_sample_5 | 10.1 |
+| stage | tt_sample_6 | 9.4 |
+| stage | tt_sample_7 | 8.4 |
+| stage | tt_sample_8 | 8.0 |
+| stage | tt_sample_9 | 8.3 |
+| stage | tt_sample_10 | 7.1 |
+| startup | ff_cold | 0.0 |
+| startup | ss_cold | 0.0 |
+| startup | ss_hot | 0.0 |
+| startup | tt | 0.0 |
+| switch | ff_cold | 0.1 |
+| switch | ss_cold | 0.1 |
+| switch | ss_hot | 0.1 |
+| switch | tt | 0.1 |
+| all benches | sum | 419.3 |
 
-The benches that carry the co-simulated controller (convert and generate) run at about half the speed of the others, as noted in the loop design notes, and they set the length of a CI run (about an hour rather than the 30 minutes aimed at).
+The sum is well over the 200 core-minutes that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget). The extracted MDAC (1,670 coupling capacitors) costs about 1.5 times the schematic's CPU time in the loop benches, and convert takes about 45 CPU-minutes a corner and more at ff_cold.

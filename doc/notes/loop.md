@@ -50,3 +50,13 @@
 - Seen: after `alterparam` and `reset`, the stage bench's loop stopped with "vector segment is not available".
 - Cause: vectors made with `let` after a transient belong to that transient's plot, and the next transient makes a new current plot.
 - Fix: every vector that lives across transients is made before the first one, in the constant plot.
+
+## Five-cycle search fits without spread
+- Seen: with the convert bench's search fits cut to cycles 1 to 5 of a frame, stage B's fit at ss_cold had no spread of decisions, and the run was void.
+- Cause: the search frames' input of 0.313 V put stage A's first residue at 0.126 V, on B's threshold. When B took D = 0 there, the orbit stayed near zero for several doublings and every decision in the five cycles was 0.
+- Fix: the searches fit cycles 1 to 9 again, and the search frames take 0.37 V, whose first residues (0.24 V and -0.02 V) stay clear of the thresholds.
+
+## Convert bench slowest at ff_cold
+- Seen: in the clean-clone CI run of 2026-12-21 the convert bench took about 45 CPU-minutes at tt, ss_hot and ss_cold and over 65 at ff_cold, where the search alone took twice as long as at the other corners. A 60-minute limit stopped it under a loaded machine.
+- Cause: not found yet. The OTA's phase margin at ff_cold is 72.8 deg with its real load, so no loop is near ringing.
+- Fix: the bench's limit is 150 minutes. The time itself is part of the open CI budget.

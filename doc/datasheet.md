@@ -37,12 +37,12 @@ Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, wit
 
 ## Results
 
-Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 (ngspice on the extracted OTA and MDAC and the schematic bias, comparators and clock generator). The convert run at ff_cold had not finished when this page was written, so its column is empty for convert's rows. Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
+Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 (ngspice on the extracted OTA and MDAC and the schematic bias, comparators and clock generator). The run took 90.5 minutes on 8 cores, exit 0, with SIGNOFF OPEN on signoff/troca.toml (20 of 34 items passed, every other one listed in signoff/pending) and SIGNOFF PASS on both drawn blocks. Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9981 | 1.9988 / 1.9984 | 1.9990 / 1.9971 | | 1.996 to 2.004 |
-| Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | | 2 |
+| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9981 | 1.9988 / 1.9984 | 1.9990 / 1.9971 | 1.9984 / 1.9983 | 1.996 to 2.004 |
+| Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | 1 | 2 |
 | Interstage gain over 10 mismatch samples (stage bench) | 1.9957 to 1.9996 | | | | 1.996 to 2.004 (missed) |
 | Raw fraction of ones over 100 cycles | 0.49 | 0.415 | 0.54 | 0.38 | 0.38 to 0.62 |
 | Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
@@ -69,7 +69,7 @@ Corner crossings outside CI are in doc/crossings.md.
 
 ## Run times
 
-Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtimes.tcl on its output folder, taken while the convert run at ff_cold was still going (its line counts to that moment, over 75 minutes). Each run is one ngspice process on one thread, so the sum is in core-minutes. For the first 20 minutes three other convert runs shared the machine.
+Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. For its first 20 minutes three other convert runs shared the machine.
 
 | Bench | Run | Minutes |
 |---|---|---|
@@ -109,7 +109,7 @@ Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtime
 | comparator_offset | tt_sample_18 | 0.3 |
 | comparator_offset | tt_sample_19 | 0.2 |
 | comparator_offset | tt_sample_20 | 0.3 |
-| convert | ff_cold | 28.4 |
+| convert | ff_cold | 89.3 |
 | convert | ss_cold | 51.3 |
 | convert | ss_hot | 37.0 |
 | convert | tt | 46.0 |
@@ -148,6 +148,6 @@ Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtime
 | switch | ss_cold | 0.1 |
 | switch | ss_hot | 0.1 |
 | switch | tt | 0.1 |
-| all benches | sum | 419.3 |
+| all benches | sum | 480.2 |
 
-The sum is well over the 200 core-minutes that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget). The extracted MDAC (1,670 coupling capacitors) costs about 1.5 times the schematic's CPU time in the loop benches, and convert takes about 45 CPU-minutes a corner and more at ff_cold.
+The sum is well over the 200 core-minutes that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget). The extracted MDAC (1,670 coupling capacitors) costs about 1.5 times the schematic's CPU time in the loop benches, and convert takes about 45 CPU-minutes a corner and about 85 at ff_cold.

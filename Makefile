@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/troca_ctrl_cosim.vvp
 LOGIC_TB := build/troca_ctrl_tb.vvp
 
-.PHONY: all cosim convert crossings escape-check layout logic-test plots signoff test clean
+.PHONY: all cosim convert crossings escape-check layout logic-test plots reduced signoff test clean
 
 all: cosim
 
@@ -37,6 +37,22 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1
 	test -s $@
 
+# NETLISTS THAT THE LOOP BENCHES SIMULATE
+# Magic's full extraction (through the block's own analog configuration, which signs it
+# off as it is) reduced by scripts/reduce_extracted.tcl: fingers merged into nf and small
+# coupling away from floating and output nets moved to ground. signoff/troca.toml
+# simulates these; the analog configurations keep Magic's netlist.
+reduced: $(DRAWN:%=build/reduced/%.spice)
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+	test -s $@
+
+build/reduced/%.spice: build/extracted/%.spice scripts/reduce_extracted.tcl
+	mkdir -p build/reduced
+	tclsh scripts/reduce_extracted.tcl $< $@
+
 # PICTURES OF THE DRAWN BLOCKS FOR THE DATASHEET
 PYTHON_EXE ?= python3
 
@@ -44,19 +60,19 @@ plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png; done
 
 # MAIN JOB
-convert: cosim
+convert: cosim reduced
 	$(SIGNOFF) sim signoff/troca.toml convert --corner tt
 
 # GENERATE-MODE SEEDS AT 1.1 TIMES FULL SCALE AND AT FULL SCALE
-escape-check: cosim
+escape-check: cosim reduced
 	$(SIGNOFF) sim signoff/troca.toml generate --corner tt --at seed=0.55,0.5 --out build/escape
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
-crossings:
+crossings: cosim reduced
 	tclsh scripts/crossings.tcl
 
 # SIGN-OFF
-signoff: cosim layout
+signoff: cosim layout reduced
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: logic-test signoff

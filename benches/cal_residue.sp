@@ -11,18 +11,21 @@ TROCA calibration residue of stage A in one arrangement at trim code 22
 * KLU solves the loop about twice as fast as the default sparse solver.
 .options klu
 
-* INPUT AT ZERO
-vinp inp_source 0 0.9
-vinn inn_source 0 0.9
+* INPUT
+* 0.2 V differential, over the upper threshold, so the comparators ask for D = +1 in
+* the calibration sample's amplify phase and only the DAC-zero force keeps it at 0.
+vinp inp_source 0 1.0
+vinn inn_source 0 0.8
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
 * CONTROLS
-* cal_a in cycle 10 only; A samples the references in its second half and amplifies
-* with the DAC forced to zero in the first half of cycle 11
+* cal_a in cycle 5 only, after the four cycles of warm-up that the stage bench also
+* takes; A samples the references in its second half and amplifies with the DAC forced
+* to zero in the first half of cycle 6
 .func rise(c) {(c + 1)*period + 1n}
 vsel sel_source 0 {vdd}
-vcala cal_a_source 0 pwl(0 0 {rise(10)} 0 {rise(10)+0.5n} {vdd} {rise(11)} {vdd} {rise(11)+0.5n} 0)
+vcala cal_a_source 0 pwl(0 0 {rise(5)} 0 {rise(5)+0.5n} {vdd} {rise(6)} {vdd} {rise(6)+0.5n} 0)
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 vt5 trim5_source 0 {vdd*bit(code, 5)}
 vt4 trim4_source 0 {vdd*bit(code, 4)}
@@ -47,10 +50,10 @@ xloop vdd 0 clk vinp vinn refp refn vcm sel_in cal_a 0 0
 
 .control
 save v(xloop.aoutp) v(xloop.aoutn)
-tran 1n 1.3u
+tran 1n 0.8u
 let va = v(xloop.aoutp) - v(xloop.aoutn)
 let level = -10
-meas tran level find va at=1.249u
+meas tran level find va at=0.749u
 if level lt -5
   echo "ERROR: residue measure failed"
 end

@@ -21,7 +21,9 @@ TROCA stage bench: trim search, gain after trim, settling and calibration residu
 * INPUT
 * Half the differential input, set at the start of A's sampling phase. The pattern of
 * seven cycles repeats, so each segment's fit sees both decisions in both stages, and
-* decisions of 0 over at least 150 mV, which holds G apart from VD.
+* decisions of 0 over at least 150 mV, which holds G apart from VD. B's residues reach
+* 0.2 V, 75 mV beyond its thresholds, so a comparator offset over 75 mV leaves B's fits
+* without spread, and the run is void (loop notes).
 .func mid(c) {(c + 1.5)*period}
 vinc inc 0 0.9
 vinh inp_source inc pwl(0 0 {mid(2)} 0 {mid(2)+1n} 0.05 {mid(3)} 0.05 {mid(3)+1n} -0.05
@@ -136,26 +138,7 @@ tran 1n $&stop_at
 
 while segment < 4
   if segment eq 2
-    let ratio_a0 = vref * gains[0] / steps[0] - 1
-    let ratio_b0 = vref * gains[1] / steps[1] - 1
-    let ratio_a1 = vref * gains[2] / steps[2] - 1
-    let ratio_b1 = vref * gains[3] / steps[3] - 1
-    let found_a = code_low + (1 - ratio_a0) * (code_high - code_low) / (ratio_a1 - ratio_a0)
-    let found_b = code_low + (1 - ratio_b0) * (code_high - code_low) / (ratio_b1 - ratio_b0)
-    let load_a = floor(found_a + 0.5)
-    let load_b = floor(found_b + 0.5)
-    let load_a = load_a * (load_a gt 0) - (load_a - 63) * (load_a gt 63)
-    let load_b = load_b * (load_b gt 0) - (load_b - 63) * (load_b gt 63)
-    echo "found codes $&found_a $&found_b"
-    let vdd_level = v(vdd)[length(v(vdd)) - 1]
-    let k = 0
-    while k < 12
-      let code = load_a * (k lt 6) + load_b * (k ge 6)
-      let b = k - 6 * (k ge 6)
-      let level = vdd_level * (floor(code / 2^b) - 2 * floor(code / 2^(b + 1)))
-      alter vtf$&k dc = $&level
-      let k = k + 1
-    end
+.include $ROOT/benches/trim_code.inc
     resume
   end
   if segment eq 3

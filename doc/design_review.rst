@@ -8,7 +8,7 @@ finding whose covering part is not built yet says which part will cover it, and
 that part stands in signoff/pending.
 
 Findings R1 to R8 and M1 to M4 come from the first review of the plan. C1 to C3
-come from a second reading of the plan and the specification. D1 and D2 were
+come from a second reading of the plan and the specification. D1 to D3 were
 found in simulation after the plan was fixed and change the architecture's
 detail, so they are listed here too.
 
@@ -175,3 +175,16 @@ detail, so they are listed here too.
        convert and stage benches voids the run when its points leave more
        than 2 mV rms.
      - convert and stage at ss_cold (interstage_gain, dc_error).
+   * - D3
+     - At ss_cold the DAC-zero force latch, fed by the cal latch's output
+       inverter, could not pass a high level through its regular-threshold
+       pass gate against its keeper: its node stalled at 0.65 V, force stayed
+       low, and the calibration sample's amplify phase took the comparators'
+       decision, a full reference step. The cal_residue deck held a zero
+       input, where the comparators ask for D = 0 anyway, and missed it.
+     - serious
+     - Every latch's pass gate is lvt, in the schematic and the drawn MDAC
+       (loop notes). The cal_residue deck holds 0.2 V at its input, over the
+       upper threshold.
+     - cal_residue deck at every corner (own row cal_residue); stage bench
+       cal_check_mv at ss_cold (own row cal_check).

@@ -124,7 +124,7 @@ proc inverter {name x0 wn wp l} {
 # Latch columns: pass gate, inverter to qb, inverter to q, weak keeper back to x.
 proc latch {name x0 d g gb q qb {qdrops {bottom top}} {qbdrops {bottom top}}} {
     global ntop p0
-    tg ${name}_pass $x0 nfet_01v8 pfet_01v8 0.84 0.84 0.15 $g $gb
+    tg ${name}_pass $x0 nfet_01v8_lvt pfet_01v8_lvt 0.84 0.84 0.35 $g $gb
     inverter ${name}_i1 [expr {$x0 + 1.6}] 0.65 1 0.15
     inverter ${name}_i2 [expr {$x0 + 3.2}] 0.65 1 0.15
     inverter ${name}_k [expr {$x0 + 4.8}] 0.42 0.42 1

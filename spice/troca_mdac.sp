@@ -14,10 +14,13 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps
 .ends troca_mdac_trim_switch
 
 * Static latch, transparent while g is high. A weak long-channel keeper holds the
-* stored level and is simply overdriven by the input gate when transparent.
+* stored level and is simply overdriven by the input gate when transparent. The pass
+* gate is lvt: with regular devices at ss_cold its NMOS is nearly off above 0.6 V and
+* its PMOS weak, so the force latch, fed by the cal latch's output inverter, stalled
+* at 0.65 V against the keeper and never forced the DAC to zero (loop notes).
 .subckt troca_mdac_latch d g gb q qb vdd vss
-xpn d g x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpp d gb x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpn d g x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpp d gb x vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi1n qb x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xi1p qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkn x qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,0 +1,25 @@
+* Trim code of each stage from the fits at code_low and code_high, loaded on the trim word.
+* Cf/Cs = Vref G / VD - 1 is linear in the code, and the code nearest Cf = Cs is taken,
+* clamped to 0 to 63. Reads vref, gains[0 to 3] and steps[0 to 3] (A and B at code_low,
+* then at code_high); sets load_a and load_b and the DC sources vtf0 to vtf11 in series
+* with the trim bits (A's bits 0 to 5, then B's), at the supply's level.
+let ratio_a0 = vref * gains[0] / steps[0] - 1
+let ratio_b0 = vref * gains[1] / steps[1] - 1
+let ratio_a1 = vref * gains[2] / steps[2] - 1
+let ratio_b1 = vref * gains[3] / steps[3] - 1
+let found_a = code_low + (1 - ratio_a0) * (code_high - code_low) / (ratio_a1 - ratio_a0)
+let found_b = code_low + (1 - ratio_b0) * (code_high - code_low) / (ratio_b1 - ratio_b0)
+let load_a = floor(found_a + 0.5)
+let load_b = floor(found_b + 0.5)
+let load_a = load_a * (load_a gt 0) - (load_a - 63) * (load_a gt 63)
+let load_b = load_b * (load_b gt 0) - (load_b - 63) * (load_b gt 63)
+echo "found codes $&found_a $&found_b"
+let vdd_level = v(vdd)[length(v(vdd)) - 1]
+let k = 0
+while k < 12
+  let code = load_a * (k lt 6) + load_b * (k ge 6)
+  let b = k - 6 * (k ge 6)
+  let level = vdd_level * (floor(code / 2^b) - 2 * floor(code / 2^(b + 1)))
+  alter vtf$&k dc = $&level
+  let k = k + 1
+end

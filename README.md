@@ -26,10 +26,10 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 | layout/ | Magic scripts that draw troca_ota and troca_mdac (`make layout` writes build/gds) |
 | rtl/troca_ctrl.sv | the controller: frame sequencing, RSD correction, generate mode, escape and reseed, trim load |
 | tb/ | the controller's Icarus testbench and its single-vector wrapper for ngspice's d_cosim |
-| benches/ | ngspice decks, one a bench, and the control-language fit that the convert and stage decks share |
+| benches/ | ngspice decks, one a bench, and the control-language fit and trim-code step that the convert and stage decks share |
 | signoff/ | the sign-off configurations (the IP in troca.toml, the drawn blocks in troca_ota.toml and troca_mdac.toml), the locked limits and the list of open items (signoff/pending) |
 | tests/faults/ | planted faults, each a patch that a [[fault]] applies to a copy of the project |
-| scripts/ | run-time table of a sign-off run, the crossing runs, the layout pictures |
+| scripts/ | run-time table of a sign-off run, the crossing runs, the layout pictures, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
 | doc/ | datasheet, design review table, design notes, crossing runs and plots |
 
 ## Results
@@ -83,7 +83,7 @@ Convert at the typical corner (the trim search, then the zero input and eight DC
 
     make convert
 
-The whole test, as CI runs it (controller testbench, the drawn blocks' GDS, then `signoff run` on every configuration in signoff/):
+The whole test, as CI runs it (controller testbench, the drawn blocks' GDS and reduced netlists, then `signoff run` on every configuration in signoff/):
 
     make test
 

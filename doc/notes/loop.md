@@ -20,6 +20,12 @@
 - Cause: the clock generator's complement phases lag the true ones by about 90 ps at tt, because they pass one more predriver. When the top-plate switches (and the bridge resets) open, their NMOS turns off that much before their PMOS, and in that window the charge left on the summing node follows the input through the signal-dependent bottom-plate path. The fitted G reads about 0.045 % low while VD does not move, so Vref G / VD - 1 reads Cf/Cs 0.1 % low. The residue barely moves (under 0.04 mV), because Cs and Cf sample opposite references. On the MDAC alone with every switch ideal but the phases skewed by 90 ps, the disagreement is 0.45 mV; with no skew it is 0.014 mV.
 - Runs that show it (stage bench at tt): top-plate and bridge resets made NMOS-only with the clock unchanged gave 0.021 and 0.024 mV, and the formula's codes (32.64, 32.66) agreed with the residues' zero (32.65). Complements switching with the true phases fixed stage A (0.039 mV) and left 0.37 mV in B, which points at a comparator strobe coinciding with the top-plate opening.
 - Fix: not made yet. The two candidates are NMOS-only top-plate and bridge resets in the MDAC (these nodes sit at vcm, but the NMOS's drive at ss_cold with 0.72 V over a 0.9 V source has still to be shown) or complement phases that switch with the true ones, with the comparator strobe moved clearly after the top plates open. Either changes a drawn block. The skew also lowers the real conversion gain by about 0.045 %, which the calibration does not see.
+- Attempt (clock generator, not kept): four stages to each true phase and three to each complement, so that the complement led by one predriver (58 to 81 ps over tt, ss_cold and ff_cold in the clockgen bench), and the comparators strobed from an inverter on the driven early phase (58 to 128 ps after it). Stage bench at tt on the reduced extraction: the fitted gains rose by about 0.18 % while the DAC step did not move, the formula's code fell from 33.1 to 29.8, the gain after trim was 2.0052 and 2.0059 (over the 2.004 limit) and cal_check 1.51 and 1.59 mV. With the PMOS opening first the two channel charges leave the top plate together, and the larger PMOS charge splits through the signal-dependent bottom-plate path; the lagging complement is the lesser harm. Reverted.
+
+## DAC-zero force stalled at ss_cold
+- Seen: in the clean-clone CI run of 2026-12-21 the stage bench's calibration residues at ss_cold came out a full reference step apart (cal_check 499.6 and 498.5 mV), while the cal_residue deck read 4.5 mV. That deck held its input at zero, where the comparators ask for D = 0 anyway, so it could not see a DAC that was not forced. With 0.2 V at its input it read -499.6 mV at ss_cold, on the extracted MDAC and on the schematic alike.
+- Cause: the force latch (transparent in ps) takes calon from the cal latch's output inverter. At ss_cold its regular-threshold pass gate barely conducts a high level (the NMOS is nearly off above 0.6 V with its body effect, the PMOS weak at 1.62 V), and against the 0.42/1 um keeper the latch node stalled at 0.65 V with calon pulled down to 1.39 V, so force stayed low and the DAC took the comparators' D = +1.
+- Fix: every latch's pass gate is lvt (NMOS 0.84/0.15 um, PMOS 0.84/0.35 um, the lvt PMOS's shortest length), in the schematic and the drawn MDAC. The cal_residue deck now holds 0.2 V at its input, over the upper threshold, so a DAC left unforced shows as a reference step.
 
 ## Controller lost after a reset
 - Seen: the convert bench's conversion transient, run after `alterparam` and `reset` to load the found trim code, printed "mismatched XSPICE/co-simulator input counts: 20/0", and the controller no longer answered.
@@ -60,3 +66,9 @@
 - Seen: in the clean-clone CI run of 2026-12-21 the convert bench took about 45 CPU-minutes at tt, ss_hot and ss_cold and over 65 at ff_cold, where the search alone took twice as long as at the other corners. A 60-minute limit stopped it under a loaded machine.
 - Cause: not found yet. The OTA's phase margin at ff_cold is 72.8 deg with its real load, so no loop is near ringing.
 - Fix: the bench's limit is 150 minutes. The time itself is part of the open CI budget.
+- Since the loop benches simulate the reduced extraction (layout notes, netlists that the loop benches simulate), convert took 24.6 minutes at ff_cold and 22.9 at tt, started together with five other runs on the 8 cores (2026-12-21). The cause of the earlier slow run is not isolated; it has not been seen again.
+
+## Open: mismatch fits without spread of decisions
+- Seen: in the stage bench's mismatch sample 1 at tt (2026-12-21, reduced extraction, ten samples) stage B's search fits had no spread of decisions and voided the run: B's lo comparator never decided 0, even for -0.2 V residues, so in that draw its threshold sat at least 77 mV below -Vref/4. That is six times the 12.3 mV sigma of the comparator_offset row, so either the offset has a heavy tail or something else moves the lo comparator's threshold in the loop; not isolated yet.
+- Cause of the void: the input pattern gives B residues of at most 0.2 V, 75 mV beyond a threshold, while the RSD correction takes comparator offsets up to Vref/4 (125 mV).
+- Attempt (not kept): 0.4 V in place of the pattern's 0.2 V inputs, so that A decides 275 mV and B 175 mV from the thresholds. Sample 1 then measured (1.9981 and 1.9983), but the fitted gains moved with the larger swings: at tt the codes went from 33.15 and 33.15 to 32.75 and 33.57, B's gain after trim from 1.9986 to 1.9968, B's cal_check from 0.36 to 0.49 mV, the settling error at ss_cold from 0.044 and 0.029 % to 0.071 and 0.075 %, and sample 6's B still gave 1.9959. The fit, and with it the trim code, depends on the residues' amplitude at the 0.1 % level, so the pattern stays, and a draw with such an offset voids the run. The comparator's offset stays open (comparator_offset).

@@ -44,6 +44,7 @@ The offset bench finds the trip point of the upper comparator with a redundant b
 - Seen: over 20 fixed-seed samples at tt the offset spans -20.5 to +21.6 mV, a sigma of 12.3 mV against the 5 mV budget.
 - Cause: four 3 x 0.5 um devices and the 1 x 0.15 um latch devices in the kit's mismatch model. The area estimate of 6 mV was low.
 - Fix: not done. Halving the sigma by area needs about four times the pair area, which breaks the 20 fF input budget and quadruples the channel charge that the 1 kOhm source must supply.
+- In the loop: in the stage bench's mismatch sample 1 (2026-12-21, ten samples at tt on the reduced extraction) stage B's lo comparator never decided 0 for -0.2 V residues, a threshold at least 77 mV off, six times the sigma above. The single-comparator bench does not show such a tail, and the stage with the common-mode kick of the sampling network around it may weight the pair devices differently (see the next section). Not isolated yet; the loop notes have the run.
 
 ## Signal common mode sets the weight of the signal pair
 - Seen: during the first 0.5 ns of a decision the signal common mode dips 12.6 mV below the threshold common mode (tt). The pair drains move the wrong way for a +5 mV input until about 0.8 ns, and only the long integration of the slow tail brings them back.

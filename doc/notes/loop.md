@@ -72,3 +72,10 @@
 - Seen: in the stage bench's mismatch sample 1 at tt (2026-12-21, reduced extraction, ten samples) stage B's search fits had no spread of decisions and voided the run: B's lo comparator never decided 0, even for -0.2 V residues, so in that draw its threshold sat at least 77 mV below -Vref/4. That is six times the 12.3 mV sigma of the comparator_offset row, so either the offset has a heavy tail or something else moves the lo comparator's threshold in the loop; not isolated yet.
 - Cause of the void: the input pattern gives B residues of at most 0.2 V, 75 mV beyond a threshold, while the RSD correction takes comparator offsets up to Vref/4 (125 mV).
 - Attempt (not kept): 0.4 V in place of the pattern's 0.2 V inputs, so that A decides 275 mV and B 175 mV from the thresholds. Sample 1 then measured (1.9981 and 1.9983), but the fitted gains moved with the larger swings: at tt the codes went from 33.15 and 33.15 to 32.75 and 33.57, B's gain after trim from 1.9986 to 1.9968, B's cal_check from 0.36 to 0.49 mV, the settling error at ss_cold from 0.044 and 0.029 % to 0.071 and 0.075 %, and sample 6's B still gave 1.9959. The fit, and with it the trim code, depends on the residues' amplitude at the 0.1 % level, so the pattern stays, and a draw with such an offset voids the run. The comparator's offset stays open (comparator_offset).
+
+## Open: generate mode at ss_cold, false escapes and reseeds near zero
+- Seen: with the DAC-zero force working, generate at ss_cold gave a raw fraction of ones of 0.735 (0.485 at tt, 0.61 at ss_hot, 0.465 at ff_cold; runs of 2026-12-21 on the reduced extraction), with 8 escapes in 100 cycles at ss_cold and 7 at ff_cold, none at tt and ss_hot. Before, the figure read 0.54.
+- Read from the residues and decisions of every cycle (ss_cold): in loop mode both stages decide 0 for residues out to about 0.19 V, for example B on -0.162 and -0.148 V and A on -0.185 V, where the thresholds are 0.125 V. A residue decided 0 at 0.17 to 0.19 V doubles to 0.34 to 0.38 V, which is decided +1 twice in a row: inside the map two equal non-zero decisions follow each other once a threshold is more than about 42 mV out, so the controller takes it for an escape. Each reseed leaves the calibration residue, a few mV, near the map's fixed point at zero, and the doubling back out takes about five decisions of 0, each a raw one. Before the force worked at ss_cold a reseed left a reference step and no such run of ones.
+- With the input switch in place of the loop (a short deck that sweeps stage A's input across both thresholds at ss_cold) the decisions are right within 5 mV, with and without 0.8 pF on each ladder tap. The error is in loop mode, where each comparator's signal input is the other stage's OTA output; the comparator notes already show the signal pair losing weight when its common mode is kicked, and an OTA output recovers from the strobe's kick far more slowly than the bench's 1 kOhm source.
+- Fix: not made yet. The comparator's threshold accuracy in loop mode at the cold corners is the open cause; the split-tail variant of the comparator notes holds the pairs' weights apart from the common mode and is the first lead.
+

@@ -2,7 +2,7 @@
 
 TROCA converts a differential input of 1 Vpp full scale into a 9-bit code at 1 MS/s, and the same loop, left closed, gives random bits at 20 Mbit/s raw and 5 Mbit/s after decimation. It runs from 1.62 to 1.98 V over -40 to 125 C on SKY130, from a 10 MHz clock and three references (refp 1.15 V, refn 0.65 V, vcm 0.9 V).
 
-Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every bench simulates their extracted netlists (capacitance only) in both stages. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. No figure is from the model, which is not built yet.
+Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every loop bench simulates their extracted netlists (capacitance only) in both stages, as scripts/reduce_extracted.tcl reduces them: the gate fingers that Magic writes one by one are merged into nf as the schematics write them, and wiring coupling under 0.1 fF is moved to ground at both nets except on the summing nodes, trim bridges, OTA inputs and outputs. signoff matches the reduced netlists against the schematics, and the drawn blocks' own configurations judge Magic's full netlists. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. No figure is from the model, which is not built yet.
 
 ## Pins
 
@@ -37,31 +37,36 @@ Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, wit
 
 ## Results
 
-Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 (ngspice on the extracted OTA and MDAC and the schematic bias, comparators and clock generator). The run took 90.5 minutes on 8 cores, exit 0, with SIGNOFF OPEN on signoff/troca.toml (20 of 34 items passed, every other one listed in signoff/pending) and SIGNOFF PASS on both drawn blocks. Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
+Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 6783eb4 (ngspice on the reduced extraction of the OTA and MDAC and the schematic bias, comparators and clock generator). The run took 32.7 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (20 of 34 items passed, every other one listed in signoff/pending) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9981 | 1.9988 / 1.9984 | 1.9990 / 1.9971 | 1.9984 / 1.9983 | 1.996 to 2.004 |
-| Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | 1 | 2 |
-| Interstage gain over 10 mismatch samples (stage bench) | 1.9957 to 1.9996 | | | | 1.996 to 2.004 (missed) |
-| Raw fraction of ones over 100 cycles | 0.49 | 0.415 | 0.54 | 0.38 | 0.38 to 0.62 |
+| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9980 | 2.0003 / 1.9990 | 2.0006 / 2.0010 | 1.9986 / 1.9981 | 1.996 to 2.004 |
+| Trim code loaded, A / B (convert) | 33 / 33 | 30 / 31 | 30 / 30 | 35 / 35 | 0 to 63 |
+| Largest code error of the eight DC inputs (LSB) | 1 | 0 | 0 | 1 | 2 |
+| Interstage gain over 10 mismatch samples (stage bench) | 1.9956 to 1.9990, sample 1 void | | | | 1.996 to 2.004 (missed) |
+| Raw fraction of ones over 100 cycles | 0.485 | 0.61 | 0.735 | 0.465 | 0.38 to 0.62 (missed at ss_cold) |
+| Escapes in those 100 cycles | 0 | 0 | 8 | 7 | |
 | Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
-| OTA phase margin with the drawn MDAC as its load (deg) | 76.8 | 84.8 | 84.6 | 72.8 | 55 |
-| OTA unity-gain frequency (MHz) | 43.3 | 36.9 | 47.6 | 53.4 | |
-| OTA DC gain (dB) | 79.1 | 76.5 | 77.5 | 79.3 | 72 (budget) |
-| Common-mode loop phase margin (deg) | 98.4 | 104.0 | 101.1 | 97.3 | 45 |
+| OTA phase margin with the drawn MDAC as its load (deg) | 76.8 | 84.6 | 83.6 | 73.2 | 55 |
+| OTA unity-gain frequency (MHz) | 43.3 | 37.3 | 49.4 | 52.6 | |
+| OTA DC gain (dB) | 79.1 | 76.7 | 77.9 | 79.0 | 72 (budget) |
+| Common-mode loop phase margin (deg) | 98.4 | 104.7 | 101.4 | 96.8 | 45 |
 | Bias current (uA) | 10.5 | 10.8 | 7.3 | 11.0 | 10 +-35 % (budget) |
 | Bias start-up after the supply's 90 % point (us) | 0 | 0 | 0 | 0 | 10 |
-| Settling error at 10 MHz against half rate, A / B (%) | 0.022 / -0.001 | 0.006 / 0.013 | 0.080 / 0.096 | 0.010 / 0.012 | 0.02 (missed at tt and ss_cold) |
-| Calibration residue against m Vref, A / B (mV) | 0.34 / 0.34 | 0.01 / 0.28 | 499.6 / 498.5 | 0.05 / 0.31 | 0.5 (missed at ss_cold) |
-| Calibration residue at code 22, one arrangement (mV) | 5.34 | 4.58 | 4.50 | 6.03 | 2.5 to 8.5 |
+| Settling error at 10 MHz against half rate, A / B (%) | 0.003 / 0.004 | 0.012 / -0.002 | 0.044 / 0.029 | 0.017 / 0.009 | 0.02 (missed at ss_cold) |
+| Calibration residue against m Vref, A / B (mV) | 0.39 / 0.36 | 0.09 / 0.19 | 0.18 / 0.02 | 0.04 / 0.43 | 0.5 |
+| Calibration residue at code 22, one arrangement, 0.2 V at the input (mV) | 5.33 | 4.65 | 4.47 | 6.05 | 2.5 to 8.5 |
 | Comparator decision at 5 mV (ns) | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 (budget, missed) |
 | Comparator offset, sigma over 20 samples (mV) | 12.3 | | | | 5 (budget, missed) |
 | Non-overlap gap (ns) | 1.39 | 1.98 | 2.31 | 1.04 | 0.8 to 3 |
+| Early-phase lead (ns) | 0.59 | 0.91 | 0.95 | 0.41 | 0.3 |
 | Switch resistance, worst over 0.65 to 1.15 V (Ohm) | 473 | 765 | 1517 | 192 | 2000 |
-| Power in convert mode (mW) | 1.89 | 1.74 | | | 5 at tt |
+| Power in convert mode (mW) | 1.89 | 1.75 | 1.19 | 2.16 | 5 at tt |
 
-Noise. The OTA's input-referred noise in the amplify phase, from .noise on ota_loop with its real load, is 170 uV rms at tt (142 to 223 uV over the corners, same run). ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
+The stage bench's gains at the loaded code (A / B) are 1.9981 / 1.9986 at tt, 1.9989 / 1.9994 at ss_hot, 1.9988 / 1.9983 at ss_cold and 1.9985 / 1.9963 at ff_cold. The mismatch row judges the same bench's ten samples at tt, and signoff reads it as not measured in this run, because sample 1 gave no figure: its stage B lo comparator sat at least 77 mV off, and B's search fits had no spread of decisions (loop notes). Generate mode at ss_cold misses: in the loop's transient the OTA's output common mode sits 30 mV below vcm there, the comparators then decide 0 out to about 0.18 V in loop mode, and the controller reads the resulting pairs of equal non-zero decisions as escapes (loop notes).
+
+Noise. The OTA's input-referred noise in the amplify phase, from .noise on ota_loop with its real load, is 170 uV rms at tt (143 to 223 uV over the corners), in the same CI run. ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
 
 Power. The OTAs draw about 0.49 mA each at tt, 1.5 times the plan's 0.3 mA, which buys their settling at ss_cold.
 
@@ -69,30 +74,30 @@ Corner crossings outside CI are in doc/crossings.md.
 
 ## Run times
 
-Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. For its first 20 minutes three other convert runs shared the machine.
+Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 above (32.7 minutes on 8 cores, 225 CPU-minutes of user time), from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. The machine ran only this CI.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | ff_cold | 3.4 |
-| cal_residue | ss_cold | 3.2 |
-| cal_residue | ss_hot | 2.9 |
-| cal_residue | tt | 3.0 |
+| cal_residue | ff_cold | 1.5 |
+| cal_residue | ss_cold | 1.4 |
+| cal_residue | ss_hot | 1.1 |
+| cal_residue | tt | 1.3 |
 | clockgen | ff_cold | 0.2 |
 | clockgen | ss_cold | 0.2 |
 | clockgen | ss_hot | 0.2 |
 | clockgen | tt | 0.3 |
-| cm_loop | ff_cold | 0.5 |
-| cm_loop | ss_cold | 0.6 |
-| cm_loop | ss_hot | 0.7 |
-| cm_loop | tt | 0.4 |
-| comparator | ff_cold | 0.7 |
-| comparator | ss_cold | 0.7 |
-| comparator | ss_hot | 0.7 |
-| comparator | tt | 0.7 |
+| cm_loop | ff_cold | 0.3 |
+| cm_loop | ss_cold | 0.3 |
+| cm_loop | ss_hot | 0.3 |
+| cm_loop | tt | 0.2 |
+| comparator | ff_cold | 0.9 |
+| comparator | ss_cold | 0.8 |
+| comparator | ss_hot | 0.8 |
+| comparator | tt | 0.8 |
 | comparator_offset | tt_sample_1 | 0.3 |
 | comparator_offset | tt_sample_2 | 0.3 |
 | comparator_offset | tt_sample_3 | 0.3 |
-| comparator_offset | tt_sample_4 | 0.2 |
+| comparator_offset | tt_sample_4 | 0.3 |
 | comparator_offset | tt_sample_5 | 0.3 |
 | comparator_offset | tt_sample_6 | 0.3 |
 | comparator_offset | tt_sample_7 | 0.3 |
@@ -100,46 +105,46 @@ Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtime
 | comparator_offset | tt_sample_9 | 0.3 |
 | comparator_offset | tt_sample_10 | 0.3 |
 | comparator_offset | tt_sample_11 | 0.3 |
-| comparator_offset | tt_sample_12 | 0.2 |
+| comparator_offset | tt_sample_12 | 0.4 |
 | comparator_offset | tt_sample_13 | 0.3 |
 | comparator_offset | tt_sample_14 | 0.3 |
-| comparator_offset | tt_sample_15 | 0.2 |
-| comparator_offset | tt_sample_16 | 0.2 |
+| comparator_offset | tt_sample_15 | 0.3 |
+| comparator_offset | tt_sample_16 | 0.3 |
 | comparator_offset | tt_sample_17 | 0.3 |
 | comparator_offset | tt_sample_18 | 0.3 |
-| comparator_offset | tt_sample_19 | 0.2 |
+| comparator_offset | tt_sample_19 | 0.3 |
 | comparator_offset | tt_sample_20 | 0.3 |
-| convert | ff_cold | 89.3 |
-| convert | ss_cold | 51.3 |
-| convert | ss_hot | 37.0 |
-| convert | tt | 46.0 |
+| convert | ff_cold | 20.9 |
+| convert | ss_cold | 19.5 |
+| convert | ss_hot | 17.2 |
+| convert | tt | 18.4 |
 | ctrl_cosim | ff_cold | 0.1 |
 | ctrl_cosim | ss_cold | 0.1 |
 | ctrl_cosim | ss_hot | 0.1 |
 | ctrl_cosim | tt | 0.1 |
-| generate | ff_cold | 24.8 |
-| generate | ss_cold | 23.3 |
-| generate | ss_hot | 20.0 |
-| generate | tt | 28.2 |
+| generate | ff_cold | 17.7 |
+| generate | ss_cold | 17.0 |
+| generate | ss_hot | 13.8 |
+| generate | tt | 13.8 |
 | logic | tt | 0.0 |
-| ota_loop | ff_cold | 1.0 |
-| ota_loop | ss_cold | 1.0 |
-| ota_loop | ss_hot | 1.0 |
-| ota_loop | tt | 1.1 |
-| stage | ff_cold | 14.7 |
-| stage | ss_cold | 10.9 |
-| stage | ss_hot | 8.3 |
-| stage | tt | 10.8 |
-| stage | tt_sample_1 | 8.8 |
-| stage | tt_sample_2 | 9.1 |
-| stage | tt_sample_3 | 8.5 |
-| stage | tt_sample_4 | 8.9 |
-| stage | tt_sample_5 | 10.1 |
-| stage | tt_sample_6 | 9.4 |
-| stage | tt_sample_7 | 8.4 |
-| stage | tt_sample_8 | 8.0 |
-| stage | tt_sample_9 | 8.3 |
-| stage | tt_sample_10 | 7.1 |
+| ota_loop | ff_cold | 0.4 |
+| ota_loop | ss_cold | 0.5 |
+| ota_loop | ss_hot | 0.5 |
+| ota_loop | tt | 0.5 |
+| stage | ff_cold | 7.2 |
+| stage | ss_cold | 6.6 |
+| stage | ss_hot | 6.0 |
+| stage | tt | 6.3 |
+| stage | tt_sample_1 | 4.2 |
+| stage | tt_sample_2 | 4.2 |
+| stage | tt_sample_3 | 4.0 |
+| stage | tt_sample_4 | 4.1 |
+| stage | tt_sample_5 | 4.0 |
+| stage | tt_sample_6 | 4.2 |
+| stage | tt_sample_7 | 3.7 |
+| stage | tt_sample_8 | 3.8 |
+| stage | tt_sample_9 | 3.9 |
+| stage | tt_sample_10 | 4.5 |
 | startup | ff_cold | 0.0 |
 | startup | ss_cold | 0.0 |
 | startup | ss_hot | 0.0 |
@@ -148,6 +153,6 @@ Wall time of each bench run in the same .ci/run on 8 cores, from scripts/runtime
 | switch | ss_cold | 0.1 |
 | switch | ss_hot | 0.1 |
 | switch | tt | 0.1 |
-| all benches | sum | 480.2 |
+| all benches | sum | 225.2 |
 
-The sum is well over the 200 core-minutes that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget). The extracted MDAC (1,670 coupling capacitors) costs about 1.5 times the schematic's CPU time in the loop benches, and convert takes about 45 CPU-minutes a corner and about 85 at ff_cold.
+The sum, 225 core-minutes, is over the 200 that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget, with the levers taken and tried). It was 480 core-minutes in the previous clean-clone run, on Magic's full netlists.

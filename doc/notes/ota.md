@@ -118,3 +118,9 @@ Over the output swing at ss_hot, the open-loop DC transfer of the twelve-unit de
 - The swing from 0.55 to 1.25 V a side is not linear at 1.62 V (51 dB at the ends, 0.11 % closed-loop error). The full-scale residue (0.65 to 1.15 V) keeps 68 dB and 0.044 %.
 - The OTA draws 493 uA at tt against the 300 uA planned.
 - Input-referred noise is 212 uV rms at tt and 264 uV rms at ss_hot, above the 250 uV budget there.
+
+## Open: output common mode 30 mV low in the loop at ss_cold
+- Seen: in a stage-A sweep deck at ss_cold (2026-12-21, reduced extraction) A's output common mode at the end of its amplify phase read 0.8705 V, against 0.9002 V at tt; ota_loop's operating point (row cm_error) sees under 1 mV at every corner, so the error comes from the switched-capacitor common-mode feedback in transient.
+- Effect: the comparators of the next stage weight their signal pair less and decide 0 out to about 0.18 V, and generate mode misses at ss_cold (loop notes).
+- Fix: not made yet. First lead: the control node's reset switches at ss_cold, where the regular PMOS barely conducts and only the lvt NMOS injects its charge when they open.
+

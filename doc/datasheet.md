@@ -2,7 +2,7 @@
 
 TROCA converts a differential input of 1 Vpp full scale into a 9-bit code at 1 MS/s, and the same loop, left closed, gives random bits at 20 Mbit/s raw and 5 Mbit/s after decimation. It runs from 1.62 to 1.98 V over -40 to 125 C on SKY130, from a 10 MHz clock and three references (refp 1.15 V, refn 0.65 V, vcm 0.9 V).
 
-Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every loop bench simulates their extracted netlists (capacitance only) in both stages, as scripts/reduce_extracted.tcl reduces them: the gate fingers that Magic writes one by one are merged into nf as the schematics write them, and wiring coupling under 0.1 fF is moved to ground at both nets except on the summing nodes, trim bridges, OTA inputs and outputs. signoff matches the reduced netlists against the schematics, and the drawn blocks' own configurations judge Magic's full netlists. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. No figure is from the model, which is not built yet.
+Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every loop bench simulates their extracted netlists (capacitance only) in both stages, as scripts/reduce_extracted.tcl reduces them: the gate fingers that Magic writes one by one are written as one instance of one finger's width with m the count, and wiring coupling under 0.1 fF is moved to ground at both nets except on the summing nodes, trim bridges, OTA inputs and outputs. signoff matches the reduced netlists against the schematics, and the drawn blocks' own configurations judge Magic's full netlists. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. No figure is from the model, which is not built yet.
 
 ## Pins
 

@@ -161,5 +161,6 @@ Every latch's pass gate is now drawn with nfet_01v8_lvt (0.84/0.15 um) and pfet_
 ## Netlists that the loop benches simulate
 - Seen: with Magic's extraction of both drawn blocks the loop benches ran about 1.6 times as long as on the schematics. On the generate deck cut to 2.6 us at tt (one run each, 2026-12-21, same number of time points within 2 %): 327 s extracted, 212 s schematic. Matrix load time went from 162 to 241 s and factor time from 18 to 35 s.
 - Cause: Magic writes every gate finger as a transistor of its own (237 in the OTA, 296 in the MDAC, where the schematics write the same devices with nf), and 1,670 wiring capacitors in the MDAC, half of them under 0.1 fF.
-- Fix: scripts/reduce_extracted.tcl turns Magic's netlist (signoff extract through the block's own analog configuration) into the one that signoff/troca.toml names under extracted: fingers with the same model, nets, length and finger width become one transistor with nf (237 to 43 in the OTA, 296 to 254 in the MDAC), and coupling under 0.1 fF goes to ground at both nets, except on the floating and residue nets (summing nodes, trim bridges, OTA inputs, outputs), so every net keeps its capacitance. The same cut deck then ran 202 s. signoff matches the reduced netlist against the schematic and checks that it holds at least half of Magic's capacitance; the analog configurations keep Magic's own netlist, so the coupling row of design review R7 still reads every capacitor.
+- Fix: scripts/reduce_extracted.tcl turns Magic's netlist (signoff extract through the block's own analog configuration) into the one that signoff/troca.toml names under extracted: fingers with the same model, nets, length and finger width become one instance of one finger's width with m the count (237 to 43 in the OTA, 296 to 254 in the MDAC), and coupling under 0.1 fF goes to ground at both nets, except on the floating and residue nets (summing nodes, trim bridges, OTA inputs, outputs), so every net keeps its capacitance. The same cut deck then ran 202 to 217 s.
+- A first version wrote each group as one wide transistor with nf, as the schematics write multi-finger devices. The kit's corner threshold shift depends on the instance's width, so the OTA's row of separately drawn tail and sink units no longer matched its one-unit bias copy at ss and ff: in the loop's transient the output common mode sat 30 mV below vcm at ss_cold (against 0.2 mV with m), the comparators then weighted their signal pair less and decided 0 out to 0.18 V, and generate mode read 0.735 at ss_cold in the clean-clone CI run of commit 6783eb4. Written with m, each finger keeps its width and the netlist simulates as Magic's; mult, by which the kit's mismatch draw divides, is set to the count. signoff matches the reduced netlist against the schematic and checks that it holds at least half of Magic's capacitance; the analog configurations keep Magic's own netlist, so the coupling row of design review R7 still reads every capacitor.
 - A bypass option on the BSIM4 devices saved 4 % on the same deck and was not kept; dropping the time-step cap of 2 ns added 19 % time points.

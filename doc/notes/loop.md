@@ -73,11 +73,9 @@
 - Cause of the void: the input pattern gives B residues of at most 0.2 V, 75 mV beyond a threshold, while the RSD correction takes comparator offsets up to Vref/4 (125 mV).
 - Attempt (not kept): 0.4 V in place of the pattern's 0.2 V inputs, so that A decides 275 mV and B 175 mV from the thresholds. Sample 1 then measured (1.9981 and 1.9983), but the fitted gains moved with the larger swings: at tt the codes went from 33.15 and 33.15 to 32.75 and 33.57, B's gain after trim from 1.9986 to 1.9968, B's cal_check from 0.36 to 0.49 mV, the settling error at ss_cold from 0.044 and 0.029 % to 0.071 and 0.075 %, and sample 6's B still gave 1.9959. The fit, and with it the trim code, depends on the residues' amplitude at the 0.1 % level, so the pattern stays, and a draw with such an offset voids the run. The comparator's offset stays open (comparator_offset).
 
-## Open: generate mode at ss_cold, false escapes and reseeds near zero
-- Seen: with the DAC-zero force working, generate at ss_cold gave a raw fraction of ones of 0.735 (0.485 at tt, 0.61 at ss_hot, 0.465 at ff_cold; runs of 2026-12-21 on the reduced extraction), with 8 escapes in 100 cycles at ss_cold and 7 at ff_cold, none at tt and ss_hot. Before, the figure read 0.54.
-- Read from the residues and decisions of every cycle (ss_cold): in loop mode both stages decide 0 for residues out to about 0.19 V, for example B on -0.162 and -0.148 V and A on -0.185 V, where the thresholds are 0.125 V. A residue decided 0 at 0.17 to 0.19 V doubles to 0.34 to 0.38 V, which is decided +1 twice in a row: inside the map two equal non-zero decisions follow each other once a threshold is more than about 42 mV out, so the controller takes it for an escape. Each reseed leaves the calibration residue, a few mV, near the map's fixed point at zero, and the doubling back out takes about five decisions of 0, each a raw one. Before the force worked at ss_cold a reseed left a reference step and no such run of ones.
-- With the input switch in place of the loop (a short deck that sweeps stage A's input across both thresholds at ss_cold) the decisions are right within 5 mV, with and without 0.8 pF on each ladder tap. The error is in loop mode, where each comparator's signal input is the other stage's OTA output; the comparator notes already show the signal pair losing weight when its common mode is kicked, and an OTA output recovers from the strobe's kick far more slowly than the bench's 1 kOhm source.
-- Cause, found with a short deck that sweeps A's input so that A's residue (gain 2, D = 0) walks across B's thresholds (ss_cold and tt, reduced extraction): B decides +1 from 0.18 V and -1 from -0.18 V at ss_cold, against 0.121 and -0.121 V at tt. At the strobe, A's output common mode sits at 0.8705 V at ss_cold and 0.9002 V at tt, while the ladder taps' common mode is 0.9003 V at both. So in the loop's transient the OTA's switched-capacitor common-mode feedback leaves the output 30 mV below vcm at ss_cold (the AC bench's operating point, row cm_error, sees under 1 mV), and with its signal pair 30 mV below its threshold pair the comparator, whose pairs sit near weak inversion at ss_cold, gives the signal difference about 0.7 of its weight (comparator notes, signal common mode sets the weight of the signal pair). In input mode the signal comes from the input's 0.9 V common mode, and the thresholds are right.
-- Attempts (scratch decks, not kept): 1 kOhm in series with each comparator's signal input in the stage (B still decided +1 only from 0.19 V); one more 0.5 ns delay cell in each late tap of the clock generator, so that the other stage's phase edges come after B's decision (early lead 1.46 ns at ss_cold, gap 2.94 ns; B still from 0.18 V).
-- Fix: not made yet. The leads are the OTA's common-mode feedback in transient at ss_cold (its reset switches' charge injection on the control node, where the regular PMOS barely conducts at 1.62 V and -40 C), which changes the drawn OTA, and a comparator whose pair weights do not follow the common mode (split tails, comparator notes).
-
+## Generate mode at ss_cold, false escapes and reseeds near zero
+- Seen: in the clean-clone CI run of commit 6783eb4 generate at ss_cold gave a raw fraction of ones of 0.735 (0.485 at tt, 0.61 at ss_hot, 0.465 at ff_cold), with 8 escapes in 100 cycles at ss_cold and 7 at ff_cold, none at tt and ss_hot. Before, the figure read 0.54.
+- Read from the residues and decisions of every cycle (ss_cold): in loop mode both stages decided 0 for residues out to about 0.18 V, for example B on -0.162 and -0.148 V. A residue decided 0 at 0.17 to 0.18 V doubles to 0.34 to 0.36 V, which is decided +1 twice in a row: inside the map two equal non-zero decisions follow each other once a threshold is more than about 42 mV out, so the controller takes it for an escape. Each reseed leaves the calibration residue, a few mV, near the map's fixed point at zero, and the doubling back out takes about five decisions of 0, each a raw one. Before the force worked at ss_cold a reseed left a reference step and no such run of ones.
+- Cause: a short deck that sweeps A's input so that A's residue walks across B's thresholds gave +1 from 0.18 V at ss_cold and from 0.121 V at tt, with A's output common mode at 0.8705 V at ss_cold against the ladder taps' 0.9003 V. The common-mode error came from the reduced extraction's nf devices (OTA notes, layout notes). With the input switch in place of the loop the input's common mode is 0.9 V, and the thresholds were right.
+- Attempts before the cause was found (scratch decks, not kept): 1 kOhm in series with each comparator's signal input (B still decided +1 only from 0.19 V), and one more 0.5 ns delay cell in each late tap of the clock generator (B still from 0.18 V).
+- Fix: the reduction writes fingers with m. The sweep deck at ss_cold then gave a common mode of 0.9002 V and thresholds between 0.121 and 0.131 V. The comparators' sensitivity to a common-mode difference between their pairs stays in the comparator notes.

@@ -119,8 +119,7 @@ Over the output swing at ss_hot, the open-loop DC transfer of the twelve-unit de
 - The OTA draws 493 uA at tt against the 300 uA planned.
 - Input-referred noise is 212 uV rms at tt and 264 uV rms at ss_hot, above the 250 uV budget there.
 
-## Open: output common mode 30 mV low in the loop at ss_cold
-- Seen: in a stage-A sweep deck at ss_cold (2026-12-21, reduced extraction) A's output common mode at the end of its amplify phase read 0.8705 V, against 0.9002 V at tt; ota_loop's operating point (row cm_error) sees under 1 mV at every corner, so the error comes from the switched-capacitor common-mode feedback in transient.
-- Effect: the comparators of the next stage weight their signal pair less and decide 0 out to about 0.18 V, and generate mode misses at ss_cold (loop notes).
-- Fix: not made yet. First lead: the control node's reset switches at ss_cold, where the regular PMOS barely conducts and only the lvt NMOS injects its charge when they open.
-
+## Output common mode 30 mV low in the loop at ss_cold
+- Seen: in a stage-A sweep deck at ss_cold (2026-12-21) A's output common mode at the end of its amplify phase read 0.8705 V, against 0.9002 V at tt, while ota_loop's operating point (row cm_error) saw under 1 mV at every corner. The next stage's comparators then weighted their signal pair less and decided 0 out to about 0.18 V, and generate mode missed at ss_cold (loop notes).
+- Cause: not the OTA but its simulated netlist. The first reduction of Magic's extraction wrote the 18 tail units and the sink units as one wide device each with nf, and the kit's corner threshold shift follows the instance's width (see Copy still off at the process corners above), so the tail no longer matched its one-unit copy.
+- Fix: the reduction writes each group of fingers as one finger's width with m (layout notes). The same deck then read 0.9002 V at ss_cold and thresholds within 6 mV of 0.125 V.

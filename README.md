@@ -34,19 +34,19 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit 6783eb4 (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators and clock generator, all four corners; 32.7 minutes on 8 cores, verdict SIGNOFF OPEN). signoff marks a row "on the schematic" while some of its blocks (here the bias, comparators and clock generator) are simulated without a layout. doc/datasheet.md, section Results, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
+The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit c98c66c (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators and clock generator, all four corners; 30.4 minutes on 8 cores, verdict SIGNOFF OPEN). signoff marks a row "on the schematic" while some of its blocks (here the bias, comparators and clock generator) are simulated without a layout. doc/datasheet.md, section Results, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Convert mode, eight DC inputs, error after zero-code subtraction, at typical (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.485 |  | tt | 0.485 | 0.485 | met on the schematic |
-| Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 | 1.9979 |  | tt | 1.9979 | 2.001 | met on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.435 |  | tt | 0.435 | 0.435 | met on the schematic |
+| Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 | 1.997 |  | ss_cold | 1.997 | 1.9987 | met on the schematic |
 | Interstage gain after trim, single-stage bench, 10 fixed-seed mismatch samples (transistors) | at least 1.996, at most 2.004 |  |  |  |  |  | not measured |
 | Convert mode, eight DC inputs across 90 % of full scale, error after zero-code subtraction (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.735 |  | ss_cold | 0.465 | 0.735 | missed on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.435 |  | tt | 0.435 | 0.515 | met on the schematic |
 | Generate mode, longest run of cycles with a stage output at a rail (transistors) | at most 8 | 0 | cycles | tt | 0 | 0 | met on the schematic |
-| OTA differential loop phase margin, amplify phase with its real load (transistors) | at least 55 | 73.153 | deg | ff_cold | 73.153 | 84.614 | met on the schematic |
-| OTA common-mode feedback loop phase margin, amplify phase (transistors) | at least 45 | 96.774 | deg | ff_cold | 96.774 | 104.65 | met on the schematic |
+| OTA differential loop phase margin, amplify phase with its real load (transistors) | at least 55 | 72.802 | deg | ff_cold | 72.802 | 84.829 | met on the schematic |
+| OTA common-mode feedback loop phase margin, amplify phase (transistors) | at least 45 | 97.298 | deg | ff_cold | 97.298 | 103.96 | met on the schematic |
 | Bias reference start-up, supply ramp to half the design current (transistors) | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 | 1.8864 | mW | tt | 1.8864 | 1.8864 | met on the schematic |
 | Start-up calibration done after reset release (model) | at most 400 |  | cycles |  |  |  | not measured |
@@ -61,11 +61,11 @@ The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-
 | Controller setup slack at slow and fast corners, 5 % derate (layout) | at least 0 |  | ns |  |  |  | not measured |
 | Controller hold slack at slow and fast corners, 5 % derate (layout) | at least 0 |  | ns |  |  |  | not measured |
 | Signal switch resistance over 0.65 to 1.15 V, the phase-margin budget's 2 kOhm (transistors) | at most 2000 | 1517.1 | Ohm | ss_cold | 191.52 | 1517.1 | met |
-| Gain at 10 MHz against a half-rate clock, trim code 16, the OTA settling budget (transistors) | at least -0.02, at most 0.02 | 0.044058 | % | ss_cold | -0.0024381 | 0.044058 | missed on the schematic |
-| Calibration residue of each stage at the loaded trim code against m Vref from the measured gain and DAC step (transistors) | at most 0.5 | 0.43066 | mV | ff_cold | 0.024885 | 0.43066 | met on the schematic |
-| Stage A calibration residue in one arrangement at code 22, near +5 mV and never a reference step (transistors) | at least 2.5, at most 8.5 | 4.4707 | mV | ss_cold | 4.4707 | 6.0483 | met on the schematic |
-| OTA output common mode less vcm at the amplify-phase operating point (transistors) | at least -10, at most 10 | -6.7713 | mV | ss_cold | -6.7713 | 5.8858 | met on the schematic |
-| The same on the common-mode loop bench (transistors) | at least -10, at most 10 | -6.7713 | mV | ss_cold | -6.7713 | 5.8858 | met on the schematic |
+| Gain at 10 MHz against a half-rate clock, trim code 16, the OTA settling budget (transistors) | at least -0.02, at most 0.02 | 0.093584 | % | ss_cold | -0.0025841 | 0.093584 | missed on the schematic |
+| Calibration residue of each stage at the loaded trim code against m Vref from the measured gain and DAC step (transistors) | at most 0.5 | 0.38755 | mV | tt | 0.060633 | 0.38755 | met on the schematic |
+| Stage A calibration residue in one arrangement at code 22, near +5 mV and never a reference step (transistors) | at least 2.5, at most 8.5 | 4.4292 | mV | ss_cold | 4.4292 | 6.0182 | met on the schematic |
+| OTA output common mode less vcm at the amplify-phase operating point (transistors) | at least -10, at most 10 | 0.66802 | mV | ss_hot | -0.10054 | 0.66802 | met on the schematic |
+| The same on the common-mode loop bench (transistors) | at least -10, at most 10 | 0.66802 | mV | ss_hot | -0.10054 | 0.66802 | met on the schematic |
 | Conversion frames whose first decision disagrees with the input's zone (transistors) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 | Comparator decision time at 5 mV overdrive, the budget set at ss_cold (transistors) | at most 1.5 | 2.1119 | ns | ss_hot | 0.95269 | 2.1119 | missed on the schematic |
 | Comparator input-referred offset at the upper threshold, sigma over 20 fixed-seed mismatch samples, the plan's 5 mV budget (transistors) | at most 5 | 12.29 | mV | tt, sigma of 20 samples | 12.29 | 12.29 | missed on the schematic |

@@ -78,4 +78,4 @@
 - Read from the residues and decisions of every cycle (ss_cold): in loop mode both stages decided 0 for residues out to about 0.18 V, for example B on -0.162 and -0.148 V. A residue decided 0 at 0.17 to 0.18 V doubles to 0.34 to 0.36 V, which is decided +1 twice in a row: inside the map two equal non-zero decisions follow each other once a threshold is more than about 42 mV out, so the controller takes it for an escape. Each reseed leaves the calibration residue, a few mV, near the map's fixed point at zero, and the doubling back out takes about five decisions of 0, each a raw one. Before the force worked at ss_cold a reseed left a reference step and no such run of ones.
 - Cause: a short deck that sweeps A's input so that A's residue walks across B's thresholds gave +1 from 0.18 V at ss_cold and from 0.121 V at tt, with A's output common mode at 0.8705 V at ss_cold against the ladder taps' 0.9003 V. The common-mode error came from the reduced extraction's nf devices (OTA notes, layout notes). With the input switch in place of the loop the input's common mode is 0.9 V, and the thresholds were right.
 - Attempts before the cause was found (scratch decks, not kept): 1 kOhm in series with each comparator's signal input (B still decided +1 only from 0.19 V), and one more 0.5 ns delay cell in each late tap of the clock generator (B still from 0.18 V).
-- Fix: the reduction writes fingers with m. The sweep deck at ss_cold then gave a common mode of 0.9002 V and thresholds between 0.121 and 0.131 V. The comparators' sensitivity to a common-mode difference between their pairs stays in the comparator notes.
+- Fix: the reduction writes fingers with m. The sweep deck at ss_cold then gave a common mode of 0.9002 V and thresholds between 0.121 and 0.131 V, and in the clean-clone CI run of commit c98c66c generate gave 0.435, 0.51, 0.515 and 0.515 (tt, ss_hot, ss_cold, ff_cold) with no escape at any corner. The comparators' sensitivity to a common-mode difference between their pairs stays in the comparator notes.

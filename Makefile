@@ -39,8 +39,8 @@ build/gds/%.gds: layout/%.tcl
 
 # NETLISTS THAT THE LOOP BENCHES SIMULATE
 # Magic's full extraction (through the block's own analog configuration, which signs it
-# off as it is) reduced by scripts/reduce_extracted.tcl: fingers merged into nf and small
-# coupling away from floating and output nets moved to ground. signoff/troca.toml
+# off as it is) reduced by scripts/reduce_extracted.tcl: parallel fingers written once
+# with m, and small coupling away from floating and output nets moved to ground. signoff/troca.toml
 # simulates these; the analog configurations keep Magic's netlist.
 reduced: $(DRAWN:%=build/reduced/%.spice)
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)

@@ -8,7 +8,8 @@
 # 1. Fingers. Magic extracts every gate finger as a transistor of its own. Fingers with
 #    the same model, gate, bulk, length and finger width between the same two nets are
 #    written as one instance of one finger's width with m the count and the junction
-#    areas and perimeters averaged, which simulates exactly as the parallel fingers.
+#    areas and perimeters averaged, which simulates as the parallel fingers do outside
+#    a mismatch sample.
 #    The finger keeps its own width because the kit's corner threshold shift depends on
 #    the instance's width: written as one wide device with nf, a row of 18 tail units
 #    took another current than its one-unit bias copy at ss_cold, and the OTA's output

@@ -155,4 +155,4 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit c
 | switch | tt | 0.1 |
 | all benches | sum | 216.6 |
 
-The sum, 217 core-minutes, is over the 200 that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget, with the levers taken and tried). It was 480 core-minutes in the clean-clone run of commit 8e13f92, on Magic's full netlists.
+The sum, 217 core-minutes, is over the 200 that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget, with the levers taken and tried). It was 480 core-minutes in the clean-clone run of commit 8e13f92, on Magic's full netlists. A second clean-clone .ci/run, of commit 2cdd025 (the same circuits and benches; later commits changed only documents and comments), took 33.5 minutes with the same verdicts, and its bench runs added up to 232 core-minutes by the same script.

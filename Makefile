@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/troca_ctrl_cosim.vvp
 LOGIC_TB := build/troca_ctrl_tb.vvp
 
-.PHONY: all cosim convert crossings escape-check layout logic-test plots reduced signoff test clean
+.PHONY: all cosim convert crossings dac-timing escape-check layout logic-test plots reduced signoff test clean
 
 all: cosim
 
@@ -70,6 +70,10 @@ escape-check: cosim reduced
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 crossings: cosim reduced
 	tclsh scripts/crossings.tcl
+
+# STAGE A'S DAC DRIVE AGAINST THE AMPLIFY PHASE, OUTSIDE CI
+dac-timing: reduced
+	tclsh scripts/dac_timing.tcl
 
 # SIGN-OFF
 signoff: cosim layout reduced

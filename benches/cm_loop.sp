@@ -29,8 +29,8 @@ vbrn xinn sumn dc 0
 * The break sits where the two sense capacitors meet the control node. A current
 * source across a capacitor is a voltage source in series with it (value I/sC),
 * so the voltage injection needs no extra node inside the block. senseff repeats
-* the sense capacitors' size (4.85 um square MIM) for this corner.
-.param senseff = {1e15*sw_cap_mim_ca*(4.85 + sw_cap_mim_dw*1e6)*(4.85 + sw_cap_mim_dw*1e6)}
+* the sense capacitors' size (9.7 um square MIM) for this corner.
+.param senseff = {1e15*sw_cap_mim_ca*(9.7 + sw_cap_mim_dw*1e6)*(9.7 + sw_cap_mim_dw*1e6)}
 vsenseff senseff 0 {senseff}
 icmvp outp xota.ctrl dc 0 ac 0
 icmvn outn xota.ctrl dc 0 ac 0

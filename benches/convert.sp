@@ -4,14 +4,13 @@ TROCA convert mode: trim search, interstage gain, eight DC inputs and power
 .include $ROOT/spice/troca_stage.sp
 .include $ROOT/spice/troca_loop.sp
 
-* One transient, because the co-simulated controller does not survive a reset. Frames 1
-* and 2 measure gain and DAC step at code_low and code_high; the run then stops after
-* frame 2's cycle 8, the code found is set on the trim word and loaded at the first edge
-* of frame 3, and frames 3 to 11 convert a zero input and the eight inputs. Frame f,
-* cycle c starts at the rising edge at 200 ns + f us + c 100 ns.
-.param period=100n code_low=16 code_high=48
-.csparam code_low={code_low}
-.csparam code_high={code_high}
+* One transient, because the co-simulated controller does not survive a reset. Frame 1
+* measures gain and DAC step at code_search; the run then stops after frame 1's cycle 8,
+* the code found is set on the trim word and loaded at the first edge of frame 2, and
+* frames 2 to 10 convert a zero input and the eight inputs. Frame f, cycle c starts at
+* the rising edge at 200 ns + f us + c 100 ns.
+.param period=100n code_search=32
+.csparam code_search={code_search}
 .include $ROOT/benches/fixture.sp
 
 * KLU solves the loop about twice as fast as the default sparse solver.
@@ -22,62 +21,49 @@ vrst rst_n 0 pwl(0 0 150n 0 150.5n {vdd})
 vmode mode 0 0
 
 * TRIM WORD
-* Loaded at the rising edges of frame 0 cycle 2, frame 2 cycle 0 and frame 3 cycle 0.
-* Each bit is the search code's bit from a PWL source, which falls to 0 at 3120 ns, in
-* series with the found code's bit from a DC source that .control sets while the
-* transient is stopped at 3110 ns.
+* Loaded at the rising edges of frame 0 cycle 2 and frame 2 cycle 0. Each bit is the
+* search code's bit from a PWL source, which falls to 0 at 2120 ns, in series with the
+* found code's bit from a DC source that .control sets while the transient is stopped
+* at 2110 ns.
 vload trim_load 0 pwl(0 0 330n 0 330.5n {vdd} 430n {vdd} 430.5n 0
-+ 2130n 0 2130.5n {vdd} 2230n {vdd} 2230.5n 0
-+ 3150n 0 3150.5n {vdd} 3250n {vdd} 3250.5n 0)
++ 2150n 0 2150.5n {vdd} 2250n {vdd} 2250.5n 0)
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
-vts0 trim_in0 tf0 pwl(0 {vdd*bit(code_low,0)} 2150n {vdd*bit(code_low,0)} 2150.5n {vdd*bit(code_high,0)}
-+ 3120n {vdd*bit(code_high,0)} 3120.5n 0)
+vts0 trim_in0 tf0 pwl(0 {vdd*bit(code_search,0)} 2120n {vdd*bit(code_search,0)} 2120.5n 0)
 vtf0 tf0 0 dc 0
-vts1 trim_in1 tf1 pwl(0 {vdd*bit(code_low,1)} 2150n {vdd*bit(code_low,1)} 2150.5n {vdd*bit(code_high,1)}
-+ 3120n {vdd*bit(code_high,1)} 3120.5n 0)
+vts1 trim_in1 tf1 pwl(0 {vdd*bit(code_search,1)} 2120n {vdd*bit(code_search,1)} 2120.5n 0)
 vtf1 tf1 0 dc 0
-vts2 trim_in2 tf2 pwl(0 {vdd*bit(code_low,2)} 2150n {vdd*bit(code_low,2)} 2150.5n {vdd*bit(code_high,2)}
-+ 3120n {vdd*bit(code_high,2)} 3120.5n 0)
+vts2 trim_in2 tf2 pwl(0 {vdd*bit(code_search,2)} 2120n {vdd*bit(code_search,2)} 2120.5n 0)
 vtf2 tf2 0 dc 0
-vts3 trim_in3 tf3 pwl(0 {vdd*bit(code_low,3)} 2150n {vdd*bit(code_low,3)} 2150.5n {vdd*bit(code_high,3)}
-+ 3120n {vdd*bit(code_high,3)} 3120.5n 0)
+vts3 trim_in3 tf3 pwl(0 {vdd*bit(code_search,3)} 2120n {vdd*bit(code_search,3)} 2120.5n 0)
 vtf3 tf3 0 dc 0
-vts4 trim_in4 tf4 pwl(0 {vdd*bit(code_low,4)} 2150n {vdd*bit(code_low,4)} 2150.5n {vdd*bit(code_high,4)}
-+ 3120n {vdd*bit(code_high,4)} 3120.5n 0)
+vts4 trim_in4 tf4 pwl(0 {vdd*bit(code_search,4)} 2120n {vdd*bit(code_search,4)} 2120.5n 0)
 vtf4 tf4 0 dc 0
-vts5 trim_in5 tf5 pwl(0 {vdd*bit(code_low,5)} 2150n {vdd*bit(code_low,5)} 2150.5n {vdd*bit(code_high,5)}
-+ 3120n {vdd*bit(code_high,5)} 3120.5n 0)
+vts5 trim_in5 tf5 pwl(0 {vdd*bit(code_search,5)} 2120n {vdd*bit(code_search,5)} 2120.5n 0)
 vtf5 tf5 0 dc 0
-vts6 trim_in6 tf6 pwl(0 {vdd*bit(code_low,0)} 2150n {vdd*bit(code_low,0)} 2150.5n {vdd*bit(code_high,0)}
-+ 3120n {vdd*bit(code_high,0)} 3120.5n 0)
+vts6 trim_in6 tf6 pwl(0 {vdd*bit(code_search,0)} 2120n {vdd*bit(code_search,0)} 2120.5n 0)
 vtf6 tf6 0 dc 0
-vts7 trim_in7 tf7 pwl(0 {vdd*bit(code_low,1)} 2150n {vdd*bit(code_low,1)} 2150.5n {vdd*bit(code_high,1)}
-+ 3120n {vdd*bit(code_high,1)} 3120.5n 0)
+vts7 trim_in7 tf7 pwl(0 {vdd*bit(code_search,1)} 2120n {vdd*bit(code_search,1)} 2120.5n 0)
 vtf7 tf7 0 dc 0
-vts8 trim_in8 tf8 pwl(0 {vdd*bit(code_low,2)} 2150n {vdd*bit(code_low,2)} 2150.5n {vdd*bit(code_high,2)}
-+ 3120n {vdd*bit(code_high,2)} 3120.5n 0)
+vts8 trim_in8 tf8 pwl(0 {vdd*bit(code_search,2)} 2120n {vdd*bit(code_search,2)} 2120.5n 0)
 vtf8 tf8 0 dc 0
-vts9 trim_in9 tf9 pwl(0 {vdd*bit(code_low,3)} 2150n {vdd*bit(code_low,3)} 2150.5n {vdd*bit(code_high,3)}
-+ 3120n {vdd*bit(code_high,3)} 3120.5n 0)
+vts9 trim_in9 tf9 pwl(0 {vdd*bit(code_search,3)} 2120n {vdd*bit(code_search,3)} 2120.5n 0)
 vtf9 tf9 0 dc 0
-vts10 trim_in10 tf10 pwl(0 {vdd*bit(code_low,4)} 2150n {vdd*bit(code_low,4)} 2150.5n {vdd*bit(code_high,4)}
-+ 3120n {vdd*bit(code_high,4)} 3120.5n 0)
+vts10 trim_in10 tf10 pwl(0 {vdd*bit(code_search,4)} 2120n {vdd*bit(code_search,4)} 2120.5n 0)
 vtf10 tf10 0 dc 0
-vts11 trim_in11 tf11 pwl(0 {vdd*bit(code_low,5)} 2150n {vdd*bit(code_low,5)} 2150.5n {vdd*bit(code_high,5)}
-+ 3120n {vdd*bit(code_high,5)} 3120.5n 0)
+vts11 trim_in11 tf11 pwl(0 {vdd*bit(code_search,5)} 2120n {vdd*bit(code_search,5)} 2120.5n 0)
 vtf11 tf11 0 dc 0
 
 * INPUT
 * Differential through 1 kOhm a side, stepped in cycle 5 of the frame before. The search
-* frames take 0.37 V, whose first residues stay clear of the thresholds, frame 3 converts
-* zero and frames 4 to 11 the eight inputs.
+* frame takes 0.37 V, whose first residues stay clear of the thresholds, frame 2 converts
+* zero and frames 3 to 10 the eight inputs.
 vinc inc 0 0.9
-vinh inp_source inc pwl(0 0.185 2700n 0.185 2701n 0 3700n 0 3701n -0.225 4700n -0.225
-+ 4701n -0.155 5700n -0.155 5701n -0.085 6700n -0.085 6701n -0.02 7700n -0.02 7701n 0.03
-+ 8700n 0.03 8701n 0.095 9700n 0.095 9701n 0.165 10700n 0.165 10701n 0.225)
-vinl inc inn_source pwl(0 0.185 2700n 0.185 2701n 0 3700n 0 3701n -0.225 4700n -0.225
-+ 4701n -0.155 5700n -0.155 5701n -0.085 6700n -0.085 6701n -0.02 7700n -0.02 7701n 0.03
-+ 8700n 0.03 8701n 0.095 9700n 0.095 9701n 0.165 10700n 0.165 10701n 0.225)
+vinh inp_source inc pwl(0 0.185 1700n 0.185 1701n 0 2700n 0 2701n -0.225 3700n -0.225
++ 3701n -0.155 4700n -0.155 4701n -0.085 5700n -0.085 5701n -0.02 6700n -0.02 6701n 0.03
++ 7700n 0.03 7701n 0.095 8700n 0.095 8701n 0.165 9700n 0.165 9701n 0.225)
+vinl inc inn_source pwl(0 0.185 1700n 0.185 1701n 0 2700n 0 2701n -0.225 3700n -0.225
++ 3701n -0.155 4700n -0.155 4701n -0.085 5700n -0.085 5701n -0.02 6700n -0.02 6701n 0.03
++ 7700n 0.03 7701n 0.095 8700n 0.095 8701n 0.165 9700n 0.165 9701n 0.225)
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
@@ -99,25 +85,25 @@ save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn)
 + v(code7) v(code8) i(vvdd) i(vrefp) i(vrefn) i(vvcm) v(vinp) v(vinn)
 let failures = 0
 let fit_residual_limit = 2m
-let gains = vector(6)
-let steps = vector(6)
+let gains = vector(4)
+let steps = vector(4)
 let vref = 0
 let load_a = 0
 let load_b = 0
 
 * The controller's bridges would drop ngspice's trtol to 1, which doubles the time points.
 set xtrtol=7
-stop when time = 3110n
-tran 1n 12250n
+stop when time = 2110n
+tran 1n 11250n
 
 * Each amplification of the loop gives out = G in - D VD + offset, with in and out read
 * at the ends of the two stages' amplify phases and D from the stage's comparators. Fits
-* over cycles 1 to 9 of frame 1 (code_low), 1 to 8 of frame 2 (code_high) and 1 to 9 of
-* frames 3 to 11 (the code found) give G and VD of each stage. A's amplification in cycle 1 takes the input,
-* read at the MDAC's input pins.
+* over cycles 1 to 8 of frame 1 (code_search) and 1 to 9 of frames 2 to 10 (the code
+* found) give G and VD of each stage. A's amplification in cycle 1 takes the input, read
+* at the MDAC's input pins.
 let job = 0
-while job < 3
-  if job eq 2
+while job < 2
+  if job eq 1
 .include $ROOT/benches/trim_code.inc
     resume
   end
@@ -129,20 +115,20 @@ while job < 3
   let da = (v(a_hi) gt 0.9) + (v(a_lo) gt 0.9) - 1
   let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
   let first = 1 + job
-  let frames = 1 + 8 * (job eq 2)
-  let cycles = 9 - (job eq 1)
+  let frames = 1 + 8 * (job eq 1)
+  let cycles = 9 - (job eq 0)
 
 * Vref as the DAC switches see it, at the ends of A's amplify phases in frame 1
   if job eq 0
     let c = 1
-    while c < 10
+    while c < 9
       let level = -10
       let at = 200n + first * 1u + c * 100n + 49n
       meas tran level find vr at=$&at
       if level lt -5
         let failures = failures + 1
       end
-      let vref = vref + level / 9
+      let vref = vref + level / 8
       let c = c + 1
     end
     echo "vref_v = $&vref"
@@ -203,12 +189,12 @@ end
 
 echo "trim_code_a = $&load_a"
 echo "trim_code_b = $&load_b"
-let g = gains[4]
+let g = gains[2]
 echo "gain = $&g"
-let g = gains[5]
+let g = gains[3]
 echo "gain = $&g"
 
-* codes of frames 3 to 11, read in cycle 7; D1 against the input's zone in cycle 1
+* codes of frames 2 to 10, read in cycle 7; D1 against the input's zone in cycle 1
 let codev = 0
 let b = 0
 while b < 9
@@ -231,14 +217,14 @@ let d1_errors = 0
 let f = 0
 while f < 9
   let level = -10
-  let t = 3900n + f * 1u
+  let t = 2900n + f * 1u
   meas tran level find codev at=$&t
   if level lt -5
     let failures = failures + 1
   end
   let codes[f] = level
   let level = -10
-  let t = 3345n + f * 1u
+  let t = 2345n + f * 1u
   meas tran level find da at=$&t
   if level lt -5
     let failures = failures + 1
@@ -266,7 +252,7 @@ echo "d1_errors = $&d1_errors"
 * power over the nine conversion frames, every supply and reference pin
 let p_pins = -(v(vdd) * i(vvdd) + v(refp) * i(vrefp) + v(refn) * i(vrefn) + v(vcm) * i(vvcm))
 let level = -10
-meas tran level avg p_pins from=3200n to=12200n
+meas tran level avg p_pins from=2200n to=11200n
 if level lt -5
   let failures = failures + 1
 end

@@ -9,8 +9,11 @@ TROCA generate mode: seed in convert mode, then 100 cycles of the closed loop
 .param period=100n
 .include $ROOT/benches/fixture.sp
 
-* KLU solves the loop about twice as fast as the default sparse solver.
-.options klu
+* KLU solves the loop about twice as fast as the default sparse solver. chgtol raises the
+* floor of the time-step error tolerance for every charge under 0.1 pC, which saves a
+* quarter of the run. The stage bench at tt moves its fitted gain by 0.04 % with it, far
+* inside what the fraction of ones and the rail count can see, so only this deck takes it.
+.options klu chgtol=1e-13
 
 * CLOCK, RESET AND MODE
 * Cycle c starts at the rising edge at 200 ns + c 100 ns. Generate mode is asked for

@@ -7,11 +7,10 @@ TROCA stage bench: trim search, gain after trim, settling and calibration residu
 * only to A's idle loop input, so B's settling here is that of a light load. Each
 * amplification gives out = G in - D VD + offset, and a least-squares fit over six
 * cycles gives G and VD of each stage at one trim code. After four cycles of warm-up the
-* fits take cycles 4 to 9 at code_low, 11 to 16 at code_high and 19 to 24 at the code
-* found from those two. Cycle c starts at the rising edge at (c + 1) period.
-.param period=100n code_low=16 code_high=48
-.csparam code_low={code_low}
-.csparam code_high={code_high}
+* fits take cycles 4 to 9 at code_search and 12 to 17 at the code found from it.
+* Cycle c starts at the rising edge at (c + 1) period.
+.param period=100n code_search=32
+.csparam code_search={code_search}
 .csparam mismatch={MC_MM_SWITCH}
 .include $ROOT/benches/fixture.sp
 
@@ -36,59 +35,59 @@ rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
 * CONTROLS
-* After the third segment both stages take the calibration sample in both arrangements:
-* cal_a (rising edges) in cycles 25 and 26, cal_b (falling edges) in the second halves of
-* cycles 25 and 26, and cal_pol swaps the arrangement from cycle 26 on. A's residues
-* come out in the first halves of cycles 26 and 27, B's in their second halves.
+* After the second segment both stages take the calibration sample in both arrangements:
+* cal_a (rising edges) in cycles 18 and 19, cal_b (falling edges) in the second halves of
+* cycles 18 and 19, and cal_pol swaps the arrangement from cycle 19 on. A's residues
+* come out in the first halves of cycles 19 and 20, B's in their second halves.
 .func rise(c) {(c + 1)*period + 1n}
 .func fall(c) {(c + 1.5)*period + 1n}
 vsel sel_source 0 {vdd}
-vcala cal_a_source 0 pwl(0 0 {rise(25)} 0 {rise(25)+0.5n} {vdd} {rise(27)} {vdd} {rise(27)+0.5n} 0)
-vcalb cal_b_source 0 pwl(0 0 {fall(25)} 0 {fall(25)+0.5n} {vdd} {fall(27)} {vdd} {fall(27)+0.5n} 0)
-vpol cal_pol_source 0 pwl(0 0 {rise(26)} 0 {rise(26)+0.5n} {vdd})
+vcala cal_a_source 0 pwl(0 0 {rise(18)} 0 {rise(18)+0.5n} {vdd} {rise(20)} {vdd} {rise(20)+0.5n} 0)
+vcalb cal_b_source 0 pwl(0 0 {fall(18)} 0 {fall(18)+0.5n} {vdd} {fall(20)} {vdd} {fall(20)+0.5n} 0)
+vpol cal_pol_source 0 pwl(0 0 {rise(19)} 0 {rise(19)+0.5n} {vdd})
 
 * TRIM WORD
-* Each bit is code_low's bit up to cycle 10 and code_high's up to the second half of
-* cycle 17 from a PWL source, in series with the found code's bit from a DC source that
-* .control sets while the transient is stopped just after. Only B's latches are open
-* then, and B's cycle 17 and A's cycle 18 are not fitted.
+* Each bit is code_search's bit up to the second half of cycle 10 from a PWL source, in
+* series with the found code's bit from a DC source that .control sets while the
+* transient is stopped just after. Only B's latches are open then, and B's cycle 10 and
+* A's cycle 11 are not fitted.
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
-.param code_change={18.55*period}
-vts0 trim_source0 tf0 pwl(0 {vdd*bit(code_low,0)} {rise(10)} {vdd*bit(code_low,0)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,0)} {code_change} {vdd*bit(code_high,0)} {code_change+0.5n} 0)
+.param code_change={11.55*period}
+vts0 trim_source0 tf0 pwl(0 {vdd*bit(code_search,0)} {code_change} {vdd*bit(code_search,0)}
++ {code_change+0.5n} 0)
 vtf0 tf0 0 dc 0
-vts1 trim_source1 tf1 pwl(0 {vdd*bit(code_low,1)} {rise(10)} {vdd*bit(code_low,1)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,1)} {code_change} {vdd*bit(code_high,1)} {code_change+0.5n} 0)
+vts1 trim_source1 tf1 pwl(0 {vdd*bit(code_search,1)} {code_change} {vdd*bit(code_search,1)}
++ {code_change+0.5n} 0)
 vtf1 tf1 0 dc 0
-vts2 trim_source2 tf2 pwl(0 {vdd*bit(code_low,2)} {rise(10)} {vdd*bit(code_low,2)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,2)} {code_change} {vdd*bit(code_high,2)} {code_change+0.5n} 0)
+vts2 trim_source2 tf2 pwl(0 {vdd*bit(code_search,2)} {code_change} {vdd*bit(code_search,2)}
++ {code_change+0.5n} 0)
 vtf2 tf2 0 dc 0
-vts3 trim_source3 tf3 pwl(0 {vdd*bit(code_low,3)} {rise(10)} {vdd*bit(code_low,3)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,3)} {code_change} {vdd*bit(code_high,3)} {code_change+0.5n} 0)
+vts3 trim_source3 tf3 pwl(0 {vdd*bit(code_search,3)} {code_change} {vdd*bit(code_search,3)}
++ {code_change+0.5n} 0)
 vtf3 tf3 0 dc 0
-vts4 trim_source4 tf4 pwl(0 {vdd*bit(code_low,4)} {rise(10)} {vdd*bit(code_low,4)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,4)} {code_change} {vdd*bit(code_high,4)} {code_change+0.5n} 0)
+vts4 trim_source4 tf4 pwl(0 {vdd*bit(code_search,4)} {code_change} {vdd*bit(code_search,4)}
++ {code_change+0.5n} 0)
 vtf4 tf4 0 dc 0
-vts5 trim_source5 tf5 pwl(0 {vdd*bit(code_low,5)} {rise(10)} {vdd*bit(code_low,5)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,5)} {code_change} {vdd*bit(code_high,5)} {code_change+0.5n} 0)
+vts5 trim_source5 tf5 pwl(0 {vdd*bit(code_search,5)} {code_change} {vdd*bit(code_search,5)}
++ {code_change+0.5n} 0)
 vtf5 tf5 0 dc 0
-vts6 trim_source6 tf6 pwl(0 {vdd*bit(code_low,0)} {rise(10)} {vdd*bit(code_low,0)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,0)} {code_change} {vdd*bit(code_high,0)} {code_change+0.5n} 0)
+vts6 trim_source6 tf6 pwl(0 {vdd*bit(code_search,0)} {code_change} {vdd*bit(code_search,0)}
++ {code_change+0.5n} 0)
 vtf6 tf6 0 dc 0
-vts7 trim_source7 tf7 pwl(0 {vdd*bit(code_low,1)} {rise(10)} {vdd*bit(code_low,1)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,1)} {code_change} {vdd*bit(code_high,1)} {code_change+0.5n} 0)
+vts7 trim_source7 tf7 pwl(0 {vdd*bit(code_search,1)} {code_change} {vdd*bit(code_search,1)}
++ {code_change+0.5n} 0)
 vtf7 tf7 0 dc 0
-vts8 trim_source8 tf8 pwl(0 {vdd*bit(code_low,2)} {rise(10)} {vdd*bit(code_low,2)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,2)} {code_change} {vdd*bit(code_high,2)} {code_change+0.5n} 0)
+vts8 trim_source8 tf8 pwl(0 {vdd*bit(code_search,2)} {code_change} {vdd*bit(code_search,2)}
++ {code_change+0.5n} 0)
 vtf8 tf8 0 dc 0
-vts9 trim_source9 tf9 pwl(0 {vdd*bit(code_low,3)} {rise(10)} {vdd*bit(code_low,3)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,3)} {code_change} {vdd*bit(code_high,3)} {code_change+0.5n} 0)
+vts9 trim_source9 tf9 pwl(0 {vdd*bit(code_search,3)} {code_change} {vdd*bit(code_search,3)}
++ {code_change+0.5n} 0)
 vtf9 tf9 0 dc 0
-vts10 trim_source10 tf10 pwl(0 {vdd*bit(code_low,4)} {rise(10)} {vdd*bit(code_low,4)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,4)} {code_change} {vdd*bit(code_high,4)} {code_change+0.5n} 0)
+vts10 trim_source10 tf10 pwl(0 {vdd*bit(code_search,4)} {code_change} {vdd*bit(code_search,4)}
++ {code_change+0.5n} 0)
 vtf10 tf10 0 dc 0
-vts11 trim_source11 tf11 pwl(0 {vdd*bit(code_low,5)} {rise(10)} {vdd*bit(code_low,5)}
-+ {rise(10)+0.5n} {vdd*bit(code_high,5)} {code_change} {vdd*bit(code_high,5)} {code_change+0.5n} 0)
+vts11 trim_source11 tf11 pwl(0 {vdd*bit(code_search,5)} {code_change} {vdd*bit(code_search,5)}
++ {code_change+0.5n} 0)
 vtf11 tf11 0 dc 0
 
 * control drivers, as the controller's
@@ -119,8 +118,8 @@ save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn)
 + v(vinp) v(vinn) v(a_hi) v(a_lo) v(b_hi) v(b_lo)
 let failures = 0
 let fit_residual_limit = 2m
-let gains = vector(8)
-let steps = vector(8)
+let gains = vector(6)
+let steps = vector(6)
 let gains_fast = vector(2)
 let residues = vector(2)
 let vref = 0
@@ -130,18 +129,18 @@ let p = 100n
 let segment = 0
 
 * SEARCH AND LOADED CODE
-* The transient stops after the second segment, the found code is set on the trim word,
+* The transient stops after the first segment, the found code is set on the trim word,
 * and it goes on. A mismatch sample needs only the gain after trim, so it ends there.
-let stop_at = 26 * p + 2n + 3 * p * (mismatch lt 0.5)
-stop when time = 1860n
+let stop_at = 19 * p + 2n + 3 * p * (mismatch lt 0.5)
+stop when time = 1160n
 tran 1n $&stop_at
 
-while segment < 4
-  if segment eq 2
+while segment < 3
+  if segment eq 1
 .include $ROOT/benches/trim_code.inc
     resume
   end
-  if segment eq 3
+  if segment eq 2
 * the first segment again at half the clock rate, for the settling error; a 100 ns
 * amplify phase is over ten time constants longer than the 10 MHz one at every corner
     if mismatch gt 0.5
@@ -155,15 +154,15 @@ while segment < 4
     tran 1n 2202n 0 2n
   end
 
-* The fit starts one cycle into each segment, two into the third. A amplifies in cycle c the input sampled
-* in the cycle before, and B amplifies A's residue half a cycle later.
+* The fits take cycles 4 to 9 and 12 to 17, and 4 to 9 at half rate. A amplifies in cycle c the input sampled in
+* the cycle before, and B amplifies A's residue half a cycle later.
   let vi = v(vinp) - v(vinn)
   let va = v(xloop.aoutp) - v(xloop.aoutn)
   let vb = v(xloop.boutp) - v(xloop.boutn)
   let vr = v(refp) - v(refn)
   let da = (v(a_hi) gt 0.9) + (v(a_lo) gt 0.9) - 1
   let db = (v(b_hi) gt 0.9) + (v(b_lo) gt 0.9) - 1
-  let first = 4 + 7 * segment + (segment eq 2) - 21 * (segment eq 3)
+  let first = 4 + 8 * (segment eq 1)
   let stage = 0
   while stage < 2
     let fit_in = vector(6)
@@ -226,21 +225,21 @@ while segment < 4
   end
 
 * calibration residues, half the difference of the two arrangements
-  if segment eq 2 & mismatch lt 0.5
+  if segment eq 1 & mismatch lt 0.5
     let level = -10
-    meas tran level find va at=2749n
+    meas tran level find va at=2049n
     let first_level = level
     let level = -10
-    meas tran level find va at=2849n
+    meas tran level find va at=2149n
     if level lt -5
       let failures = failures + 1
     end
     let residues[0] = (first_level - level) / 2
     let level = -10
-    meas tran level find vb at=2799n
+    meas tran level find vb at=2099n
     let first_level = level
     let level = -10
-    meas tran level find vb at=2899n
+    meas tran level find vb at=2199n
     if level lt -5
       let failures = failures + 1
     end
@@ -252,21 +251,21 @@ end
 echo "vref_v = $&vref"
 echo "loaded_code = $&load_a"
 echo "loaded_code = $&load_b"
-let g = gains[4]
+let g = gains[2]
 echo "gain = $&g"
-let g = gains[5]
+let g = gains[3]
 echo "gain = $&g"
 
 if mismatch lt 0.5
-  let settling = 100 * (gains[6] - gains_fast[0]) / gains[6]
+  let settling = 100 * (gains[4] - gains_fast[0]) / gains[4]
   echo "settling_error_pct = $&settling"
-  let settling = 100 * (gains[7] - gains_fast[1]) / gains[7]
+  let settling = 100 * (gains[5] - gains_fast[1]) / gains[5]
   echo "settling_error_pct = $&settling"
 
 * calibration residue against m Vref from the measured gain and DAC step, m = Cs/Cf - 1
   let k = 0
   while k < 2
-    let m = 1 / (vref * gains[4 + k] / steps[4 + k] - 1) - 1
+    let m = 1 / (vref * gains[2 + k] / steps[2 + k] - 1) - 1
     let error = 1000 * abs(residues[k] - m * vref)
     let residue = 1000 * residues[k]
     let expected = 1000 * m * vref

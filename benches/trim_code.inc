@@ -1,14 +1,13 @@
-* Trim code of each stage from the fits at code_low and code_high, loaded on the trim word.
-* Cf/Cs = Vref G / VD - 1 is linear in the code, and the code nearest Cf = Cs is taken,
-* clamped to 0 to 63. Reads vref, gains[0 to 3] and steps[0 to 3] (A and B at code_low,
-* then at code_high); sets load_a and load_b and the DC sources vtf0 to vtf11 in series
-* with the trim bits (A's bits 0 to 5, then B's), at the supply's level.
-let ratio_a0 = vref * gains[0] / steps[0] - 1
-let ratio_b0 = vref * gains[1] / steps[1] - 1
-let ratio_a1 = vref * gains[2] / steps[2] - 1
-let ratio_b1 = vref * gains[3] / steps[3] - 1
-let found_a = code_low + (1 - ratio_a0) * (code_high - code_low) / (ratio_a1 - ratio_a0)
-let found_b = code_low + (1 - ratio_b0) * (code_high - code_low) / (ratio_b1 - ratio_b0)
+* Trim code of each stage from the fit at code_search, loaded on the trim word.
+* Cf/Cs = Vref G / VD - 1 rises by trim_step a code (the bridged unit, 0.1 % of Cf), and
+* the code nearest Cf = Cs is taken, clamped to 0 to 63. Reads vref, gains[0 to 1] and
+* steps[0 to 1] (A and B at code_search); sets load_a and load_b and the DC sources vtf0 to
+* vtf11 in series with the trim bits (A's bits 0 to 5, then B's), at the supply's level.
+let trim_step = 1m
+let ratio_a = vref * gains[0] / steps[0] - 1
+let ratio_b = vref * gains[1] / steps[1] - 1
+let found_a = code_search + (1 - ratio_a) / trim_step
+let found_b = code_search + (1 - ratio_b) / trim_step
 let load_a = floor(found_a + 0.5)
 let load_b = floor(found_b + 0.5)
 let load_a = load_a * (load_a gt 0) - (load_a - 63) * (load_a gt 63)

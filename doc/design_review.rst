@@ -8,7 +8,7 @@ finding whose covering part is not built yet says which part will cover it, and
 that part stands in signoff/pending.
 
 Findings R1 to R8 and M1 to M4 come from the first review of the plan. C1 to C3
-come from a second reading of the plan and the specification. D1 to D3 were
+come from a second reading of the plan and the specification. D1 to D4 were
 found in simulation after the plan was fixed and change the architecture's
 detail, so they are listed here too.
 
@@ -28,7 +28,7 @@ detail, so they are listed here too.
      - serious
      - Trim units of 1 x 1 um (2.65 fF) behind a 21 fF bridge, load budget
        1.2 pF at cap high, gm sized at ss_hot.
-     - stage bench, settling_error_pct at trim code 16 against a half-rate
+     - stage bench, settling_error_pct at trim code 32 against a half-rate
        clock at every corner (own row settling_error); convert bench,
        interstage_gain at ss_hot, with the drawn MDAC extracted into both
        stages.
@@ -188,3 +188,15 @@ detail, so they are listed here too.
        upper threshold.
      - cal_residue deck at every corner (own row cal_residue); stage bench
        cal_check_mv at ss_cold (own row cal_check).
+   * - D4
+     - Over mismatch the OTA's output common mode sat up to 54 mV from vcm:
+       the CMFB corrects the copy's current error only through two sink units
+       behind a 0.4 division of its sense capacitors. A's output common mode
+       is the signal common mode of B's comparators, whose pairs weight the
+       signal by it, so one draw moved B's lower threshold by over 77 mV and
+       voided the mismatch run, and another left B at a gain of 1.9951.
+     - serious
+     - CMFB sense capacitors four times larger (9.7 um square), in the
+       schematic and the drawn OTA (OTA notes).
+     - stage bench, ten mismatch samples (row interstage_gain_mismatch);
+       cm_loop at every corner (row cm_stability).

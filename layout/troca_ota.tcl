@@ -11,7 +11,7 @@ set top_size {22 2 36}
 set pmos_cascode_size {16 1 18}
 set nmos_cascode_size {8 1 9}
 set bias_pmos_size {20 2 2}
-set cmfb_cap_size 4.85
+set cmfb_cap_size 9.7
 
 # Sink row, common centroid about the copy's sink (r): n and p are the cmb units of
 # sinkn and sinkp, fn and fp the units on the CMFB control node.
@@ -470,8 +470,9 @@ foreach item $line_list {
 
 # CMFB SENSE CAPACITORS
 # xcsp is flipped so both bottom-plate straps face the middle, where ctrl joins them on metal4.
-set cap_y [expr {$stack_top + 4.0}]
-set cap_dx 3.855
+set cap_half [expr {$cmfb_cap_size / 2.0}]
+set cap_y [expr {$stack_top + 1.575 + $cap_half}]
+set cap_dx [expr {1.43 + $cap_half}]
 foreach {name side} {xcsn -1 xcsp 1} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cmfb_cap_size l $cmfb_cap_size
@@ -483,7 +484,7 @@ foreach {name side} {xcsn -1 xcsp 1} {
     move to [um [expr {$side * $cap_dx - ($x1 - $x0) / 2.0}]] [um [expr {$cap_y - ($y1 - $y0) / 2.0}]]
     select clear
 }
-set plate_bottom [expr {$cap_y - 2.625}]
+set plate_bottom [expr {$cap_y - $cap_half - 0.2}]
 set bend [expr {$plate_bottom - 0.7}]
 foreach {net leg} [list outn [expr {-$cap_dx - 0.7}] outp [expr {$cap_dx + 0.7}] ctrl -0.76 ctrl 0.76] {
     set x [lindex $trunk($net) 0]

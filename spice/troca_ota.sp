@@ -96,8 +96,8 @@ xmf0p sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xmf1p sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SWITCHED-CAPACITOR CMFB
-xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 
 * Minimum gates on ctrl so their charge injection stays near 1 mV. The NMOS is lvt
 * because at ss_cold a regular one is nearly off with ctrl at 0.72 V, and the PMOS

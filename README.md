@@ -29,7 +29,7 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 | benches/ | ngspice decks, one a bench, and the control-language fit and trim-code step that the convert and stage decks share |
 | signoff/ | the sign-off configurations (the IP in troca.toml, the drawn blocks in troca_ota.toml and troca_mdac.toml), the locked limits and the list of open items (signoff/pending) |
 | tests/faults/ | planted faults, each a patch that a [[fault]] applies to a copy of the project |
-| scripts/ | run-time table of a sign-off run, the crossing runs, the layout pictures, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
+| scripts/ | run-time table of a sign-off run, the crossing runs, the DAC-timing runs, the layout pictures, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
 | doc/ | datasheet, design review table, design notes, crossing runs and plots |
 
 ## Results
@@ -88,4 +88,4 @@ The whole test, as CI runs it (controller testbench, the drawn blocks' GDS and r
 
     make test
 
-Outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, `make escape-check` seeds generate mode beyond full scale, and `make plots` draws the layout pictures in doc/plots.
+Outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, `make dac-timing` measures stage A's DAC drive against the amplify phase for decisions at the thresholds and writes doc/dac_timing.md, `make escape-check` seeds generate mode beyond full scale, and `make plots` draws the layout pictures in doc/plots.

@@ -32,10 +32,10 @@ The summing inputs enter the pair row's gates through a metal2 line each in the 
 - Dummies have gate, source and drain on vss, so LVS drops them.
 
 ### Sizes the script fixes
-Every size and count sits at the top of the script: tail_units (18), tail_size (2/1.25, also used for xmrl, xmnd, xmnpc and xmkb), sink_size (8/1, also xmrc), pair_size (6/0.6, also xmri), input_cascode_size (6/0.5, nine fingers), top_size (22/2, 36 fingers, drawn as two halves), pmos_cascode_size (16/1, 18 fingers, xmrp takes two), nmos_cascode_size (8/1, nine fingers), bias_pmos_size (20/2, two fingers) and cmfb_cap_size (4.85). The switches, xmncd and xmpcd have their sizes in their row lists. The sink and pair patterns are lists next to the sizes, so a change of the number of sink units needs a new pattern there. The number of tail units may change freely, and an odd number puts the extra unit on the right.
+Every size and count sits at the top of the script: tail_units (18), tail_size (2/1.25, also used for xmrl, xmnd, xmnpc and xmkb), sink_size (8/1, also xmrc), pair_size (6/0.6, also xmri), input_cascode_size (6/0.5, nine fingers), top_size (22/2, 36 fingers, drawn as two halves), pmos_cascode_size (16/1, 18 fingers, xmrp takes two), nmos_cascode_size (8/1, nine fingers), bias_pmos_size (20/2, two fingers) and cmfb_cap_size (9.7, from which the capacitors' place follows). The switches, xmncd and xmpcd have their sizes in their row lists. The sink and pair patterns are lists next to the sizes, so a change of the number of sink units needs a new pattern there. The number of tail units may change freely, and an odd number puts the extra unit on the right.
 
 ### Results
-signoff/troca_ota.toml (kind analog) runs DRC, LVS, extraction and one row on the extracted netlist at the four corners. DRC (KLayout and Magic) finds no violation, LVS matches 73 devices and 12 ports, and the extracted wiring is 2,171 fF in all, most of it on vdd and vss.
+signoff/troca_ota.toml (kind analog) runs DRC, LVS, extraction and one row on the extracted netlist at the four corners. DRC (KLayout and Magic) finds no violation, LVS matches 73 devices and 12 ports, and the extracted wiring is 2,188 fF in all, most of it on vdd and vss (signoff run of 2026-12-21 with the 9.7 um sense capacitors).
 
 | Corner | DC gain, layout (dB) | DC gain, schematic (dB) |
 |---|---|---|
@@ -49,7 +49,7 @@ The row uses benches/ota_gain.sp, the amplify-phase load of ota_loop.sp with an 
 | Net pair | Wiring to all nets (fF) |
 |---|---|
 | inp, inn | 18.7, 17.3 |
-| outp, outn | 79.1, 76.3 |
+| outp, outn | 85.9, 83.0 |
 | foldn, foldp | 176.4, 173.4 |
 | drnn, drnp | 32.1, 32.5 |
 | sinkn, sinkp | 37.7, 37.1 |

@@ -42,6 +42,17 @@
 - Cause: besides trtol, the convert bench ran 15.4 us a corner with two search frames of ten cycles, the stage bench ran four transients a corner and three a mismatch sample, and every run carried a full warm-up.
 - Fix: xtrtol as above; the searches fit five or six cycles a code; the stage bench runs its search, the loaded code and the calibration samples in one transient, stops there in a mismatch sample, and measures settling against half the clock rate (100 ns amplify phases, over ten time constants at every corner); generate mode starts in cycle 4. A larger largest time step (2 ns) moved the stage bench's fitted gains by up to 0.02 %, so the decks that fit gains keep 1 ns, and only the generate bench uses 2 ns.
 
+## Trim search from one code
+- Seen: the convert and stage benches searched at codes 16 and 48 and interpolated Cf/Cs = Vref G / VD - 1 between them, which cost one conversion frame in convert and seven cycles in every stage run, mismatch samples included, while CI was over its bench-time budget.
+- Read from the fits of the clean-clone CI run of commit c98c66c: Cf/Cs rises by 0.944 to 1.052 thousandths a code over the four corners and the mismatch samples, against 1.0 from the trim network (a 0.296 fF step on 296 fF), and the codes found lie between 30 and 35.
+- Fix: both benches fit once at code 32 and take the code nearest Cf = Cs with the network's step of one thousandth a code (benches/trim_code.inc). The slope's spread moves a found code by at most 0.15 within three codes of 32. In the stage bench the loaded code's fit now takes cycles 12 to 17 and the calibration samples cycles 18 and 19, and convert converts in frames 2 to 10 (11.25 us). On the same circuits (scratch runs of 2026-12-21) convert loaded 33/33, 30/31, 30/30 and 34/34 (tt, ss_hot, ss_cold, ff_cold) against 33/33, 31/31, 31/31 and 35/35 with the old search, and the gains after trim moved closer to 2 (1.9980 and 1.9981 at tt as before, 1.9981 and 1.9989 at ss_cold against 1.9977 and 1.9970).
+- The settling error is now taken at code 32, next to the codes that are loaded, where it reads higher than at code 16 (OTA notes, settling at the trim codes).
+
+## DAC drive on a late decision
+- Question: the DAC decode (and3 of pa with the SR latches' hi and lo) drives the previous cycle's decision from pa's rising edge until the new decision lands, so a slow decision near a threshold puts the wrong reference on Cs for a while.
+- Measured with `make dac-timing` (doc/dac_timing.md, 2026-12-21): a far input on the other side of the threshold, then one that a binary search drives to within microvolts of the trip point, at the four corners on both thresholds. At ff_cold the last DAC edge follows pa by 0.31 to 0.42 ns, the decode's own delay (o21a for D = 0, and3 for D = +1 or -1) and at most 0.03 ns more. Elsewhere the decisions within microvolts of the trip point come after pa, and their DAC edge comes at most 0.28 ns (tt), 0.63 ns (ss_hot) and 0.51 ns (ss_cold) after the earliest DAC edge of the run, so the wrong reference stands for at most 1.3 ns of a 47 ns amplify phase. The residue less twice the input stays within 0.09 mV of the median of the cases with the same decision, and the late cases do not stand out from the early ones.
+- Decision: the DAC does not wait for a valid decision. A wait would leave the bottom plates floating for the same time and adds a gate to every decision's path, for an error under 0.02 % of the residue (0.05 LSB).
+
 ## Trim search too early at ss_cold
 - Seen: at ss_cold the convert bench's first search frame fitted gains of 1.03 and 0.91, so the bench loaded codes 63 and 48 and the gain after trim came out at 1.9655 and 1.9786.
 - Cause: stage B's output common mode started at 0.31 V and took about 2 us to reach vcm. The operating point is taken in B's amplify phase, where the CMFB's control node has no DC path, and at ss_cold the minimum regular-threshold switches that reset that node in the sampling phase barely conduct (1.62 V on the gate, the node near 0.72 V), so the node kept most of its error from one cycle to the next. With B's output common mode that low, stage A's comparators, which watch B's output in loop mode, only saw their threshold pair and decided 0 whatever the input, and the loop ran to the rails. The bias and the threshold taps were settled within 200 ns.
@@ -68,10 +79,12 @@
 - Fix: the bench's limit is 150 minutes. The time itself is part of the open CI budget.
 - Since the loop benches simulate the reduced extraction (layout notes, netlists that the loop benches simulate), convert took 24.6 minutes at ff_cold and 22.9 at tt, started together with five other runs on the 8 cores (2026-12-21). The cause of the earlier slow run is not isolated; it has not been seen again.
 
-## Open: mismatch fits without spread of decisions
-- Seen: in the stage bench's mismatch sample 1 at tt (2026-12-21, reduced extraction, ten samples) stage B's search fits had no spread of decisions and voided the run: B's lo comparator never decided 0, even for -0.2 V residues, so in that draw its threshold sat at least 77 mV below -Vref/4. That is six times the 12.3 mV sigma of the comparator_offset row, so either the offset has a heavy tail or something else moves the lo comparator's threshold in the loop; not isolated yet.
+## Mismatch fits without spread of decisions
+- Seen: in the stage bench's mismatch sample 1 at tt (2026-12-21, reduced extraction, ten samples) stage B's search fits had no spread of decisions and voided the run: B's lo comparator never decided 0, even for -0.2 V residues, so in that draw its threshold sat at least 77 mV below -Vref/4. That is six times the 12.3 mV sigma of the comparator_offset row.
 - Cause of the void: the input pattern gives B residues of at most 0.2 V, 75 mV beyond a threshold, while the RSD correction takes comparator offsets up to Vref/4 (125 mV).
-- Attempt (not kept): 0.4 V in place of the pattern's 0.2 V inputs, so that A decides 275 mV and B 175 mV from the thresholds. Sample 1 then measured (1.9981 and 1.9983), but the fitted gains moved with the larger swings: at tt the codes went from 33.15 and 33.15 to 32.75 and 33.57, B's gain after trim from 1.9986 to 1.9968, B's cal_check from 0.36 to 0.49 mV, the settling error at ss_cold from 0.044 and 0.029 % to 0.071 and 0.075 %, and sample 6's B still gave 1.9959. The fit, and with it the trim code, depends on the residues' amplitude at the 0.1 % level, so the pattern stays, and a draw with such an offset voids the run. The comparator's offset stays open (comparator_offset).
+- Attempt (not kept): 0.4 V in place of the pattern's 0.2 V inputs, so that A decides 275 mV and B 175 mV from the thresholds. Sample 1 then measured (1.9981 and 1.9983), but the fitted gains moved with the larger swings: at tt the codes went from 33.15 and 33.15 to 32.75 and 33.57, B's gain after trim from 1.9986 to 1.9968, B's cal_check from 0.36 to 0.49 mV, the settling error at ss_cold from 0.044 and 0.029 % to 0.071 and 0.075 %, and sample 6's B still gave 1.9959. The fit, and with it the trim code, depends on the residues' amplitude at the 0.1 % level, so the pattern stays.
+- Cause, read from a scratch copy of the stage bench that prints each stage's output common mode: in sample 1 stage A's output common mode sat 54 mV below vcm, and B's comparators, which take A's output as their signal, weight their signal pair by its common mode (comparator notes). Over six samples the output common mode spread by about 25 mV, and in sample 6 A's 43 mV high common mode at B's input came with B's low gain after trim (1.9951).
+- Fix: the OTA's CMFB sense capacitors are four times larger (OTA notes). With that and the search from code 32 above, the ten samples of the full signoff run of 2026-12-21 all measured, at 1.9978 to 1.9992.
 
 ## Generate mode at ss_cold, false escapes and reseeds near zero
 - Seen: in the clean-clone CI run of commit 6783eb4 generate at ss_cold gave a raw fraction of ones of 0.735 (0.485 at tt, 0.61 at ss_hot, 0.465 at ff_cold), with 8 escapes in 100 cycles at ss_cold and 7 at ff_cold, none at tt and ss_hot. Before, the figure read 0.54.

@@ -123,3 +123,14 @@ Over the output swing at ss_hot, the open-loop DC transfer of the twelve-unit de
 - Seen: in a stage-A sweep deck at ss_cold (2026-12-21) A's output common mode at the end of its amplify phase read 0.8705 V, against 0.9002 V at tt, while ota_loop's operating point (row cm_error) saw under 1 mV at every corner. The next stage's comparators then weighted their signal pair less and decided 0 out to about 0.18 V, and generate mode missed at ss_cold (loop notes).
 - Cause: not the OTA but its simulated netlist. The first reduction of Magic's extraction wrote the 18 tail units and the sink units as one wide device each with nf, and the kit's corner threshold shift follows the instance's width (see Copy still off at the process corners above), so the tail no longer matched its one-unit copy.
 - Fix: the reduction writes each group of fingers as one finger's width with m (layout notes). The same deck then read 0.9002 V at ss_cold and thresholds within 6 mV of 0.125 V.
+
+## Output common mode tens of mV off over mismatch
+- Seen: in the stage bench's mismatch samples at tt (2026-12-21, reduced extraction, 4.85 um sense capacitors) the output common mode at the end of the amplify phase sat up to 54 mV from vcm, with a spread of about 25 mV over six samples (A: -54, -6, +23, -0.5, -30, +43 mV; B: +13, +35, -11, +18, +15, +27 mV). In sample 1 stage A's -54 mV moved the signal common mode of B's comparators so far from their threshold common mode that B's lower comparator never decided 0 (comparator notes), which voided the sample, and in sample 6 stage B, with A's output common mode 43 mV high at its input, gave a gain after trim of 1.9951.
+- Cause: the CMFB corrects a current error between the tops and the sinks only through the two sink units on ctrl, and the sense capacitors reach ctrl through a division of about 0.4 against those units' gates. The copy that sets cmb is a ninth-scale circuit of small devices, so its mismatch sets a current error of a few percent of the branch current, and the loop leaves it as tens of mV at the output.
+- Fix: sense capacitors of 9.7 um square (about 190 fF) in place of 4.85 um, which raises the division to about 0.73. On the schematic (samples 1 and 2, scratch runs of 2026-12-21) the common-mode error fell from +10, -11, +15 and +40 mV to +6, -8, +9 and +23 mV, and the settling error at ss_cold did not move (0.119 and 0.139 % against 0.122 and 0.130 %). The drawn OTA carries the larger capacitors (DRC clean, LVS match), the common-mode loop keeps 92 to 102 deg and the differential loop 74 to 84 deg over the corners (cm_loop and ota_loop, run with signoff sim). The ten mismatch samples then measured 1.9978 to 1.9992 with no void sample (interstage_gain_mismatch).
+
+## Settling at the trim codes
+- Seen: the stage bench's settling error (gain at 10 MHz against the half-rate gain, same code) depends on the trim code. Taken at code 16 in the clean-clone CI run of commit c98c66c it read -0.003 and 0.003 % at tt, 0.023 and 0.008 % at ss_hot, 0.078 and 0.094 % at ss_cold and 0.053 and 0.000 % at ff_cold (stages A and B). Taken at code 32, next to the codes that the trim loads, in the full signoff run of 2026-12-21 it read 0.014 and 0.001 %, 0.023 and 0.013 %, 0.156 and 0.125 %, and 0.026 and 0.000 %.
+- Not caused by the integration: with trtol 1 in place of 7 the stage bench at code 16 gave -0.003 and -0.0003 % at tt and 0.073 and 0.094 % at ss_cold, the same as before.
+- Cause: not isolated. A lead, not tested yet: code 32 switches 32 trim units through bit 5's trim switch (about 85 fF behind the 21 fF bridge, near 6 kOhm at tt and more at ss_cold) and code 16 sixteen units through bit 4's, so a slow path in the trim network would weigh about twice as much at code 32.
+- The row now takes the settling error at code 32, since the loaded codes lie between 30 and 35.

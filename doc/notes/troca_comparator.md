@@ -43,8 +43,18 @@ The offset bench finds the trip point of the upper comparator with a redundant b
 ## Offset over mismatch
 - Seen: over 20 fixed-seed samples at tt the offset spans -20.5 to +21.6 mV, a sigma of 12.3 mV against the 5 mV budget.
 - Cause: four 3 x 0.5 um devices and the 1 x 0.15 um latch devices in the kit's mismatch model. The area estimate of 6 mV was low.
-- Fix: not done. Halving the sigma by area needs about four times the pair area, which breaks the 20 fF input budget and quadruples the channel charge that the 1 kOhm source must supply.
-- In the loop: in the stage bench's mismatch sample 1 (2026-12-21, ten samples at tt on the reduced extraction) stage B's lo comparator never decided 0 for -0.2 V residues, a threshold at least 77 mV off, six times the sigma above. The single-comparator bench does not show such a tail, and the stage with the common-mode kick of the sampling network around it may weight the pair devices differently (see the next section). Not isolated yet; the loop notes have the run.
+- Attempts (2026-12-21, 20 fixed-seed samples each on the offset bench at tt, variants of the schematic not kept):
+
+| Variant | Sigma (mV) | Span (mV) | Other effects |
+|---|---|---|---|
+| As built, four 3 x 0.5 um lvt devices, latch 1 x 0.15 um | 12.3 | -20.5 to +21.6 | |
+| Latch devices 2 x 0.3 um (four times the area) | 12.2 | -21.7 to +20.7 | none, so the latch adds almost nothing |
+| All four pair devices 3 x 0.8 um (20 fF a signal gate, the input budget) | 9.3 | -16.6 to +15.9 | |
+| Signal pair 3 x 0.8 um, threshold pair 6 x 1.6 um (four times that area, same W/L) | 7.5 | -5.4 to +18.3 | no decision at tt, ss_hot and ss_cold in the decision bench, 1.35 ns and a 117 mV kick at ff_cold |
+
+- Cause: the pairs set the offset, and the signal pair's share alone is about 6.6 mV at the largest gate that the 20 fF input budget allows, since the sigma follows one over the square root of the gate area. The threshold pair is not bound by that budget, but a larger threshold pair than signal pair upsets the balance of the two pairs' currents and the kick on the taps.
+- Fix: not done, and not reachable by sizing inside the input budget. An offset-cancelling comparator (a preamplifier with its offset stored in the sampling phase) is the way on; the row stays in signoff/pending with 12.3 mV as built.
+- In the loop: in the stage bench's mismatch sample 1 (2026-12-21, ten samples at tt on the reduced extraction) stage B's lo comparator never decided 0 for -0.2 V residues, a threshold at least 77 mV off, six times the sigma above. The cause was not the comparator's own offset: stage A's output common mode, which is B's comparators' signal common mode, sat 54 mV below vcm in that draw, and the pairs' weighting (next section) turned that into a threshold error. The OTA's larger CMFB sense capacitors cut such common-mode errors (OTA notes), and all ten samples have measured since.
 
 ## Signal common mode sets the weight of the signal pair
 - Seen: during the first 0.5 ns of a decision the signal common mode dips 12.6 mV below the threshold common mode (tt). The pair drains move the wrong way for a +5 mV input until about 0.8 ns, and only the long integration of the slow tail brings them back.

@@ -8,9 +8,9 @@ finding whose covering part is not built yet says which part will cover it, and
 that part stands in signoff/pending.
 
 Findings R1 to R8 and M1 to M4 come from the first review of the plan. C1 to C3
-come from a second reading of the plan and the specification. D1 to D4 were
-found in simulation after the plan was fixed and change the architecture's
-detail, so they are listed here too.
+come from a second reading of the plan and the specification. D1 to D5 were
+found in simulation after the plan was fixed. D1 to D4 change the
+architecture's detail, and D5 is a measured case that is left as it is.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,13 @@ detail, so they are listed here too.
        schematic and the drawn OTA (OTA notes).
      - stage bench, ten mismatch samples (row interstage_gain_mismatch);
        cm_loop at every corner (row cm_stability).
+   * - D5
+     - The DAC decode drives the latches' previous decision from pa's rising
+       edge until the new decision lands. For inputs within microvolts of a
+       trip point the decision lands after pa, and the wrong reference stands
+       on Cs for up to 0.63 ns longer than pa's own decode delay (ss_hot).
+     - minor
+     - None: the residue of those cases stays within 0.09 mV of the cases
+       decided early (under 0.02 % of the residue), so the DAC does not wait
+       for a valid decision (loop notes).
+     - make dac-timing, outside CI (doc/dac_timing.md).

@@ -37,26 +37,26 @@ Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, wit
 
 ## Results
 
-Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit c98c66c (ngspice on the reduced extraction of the OTA and MDAC, fingers as m, and the schematic bias, comparators and clock generator). The run took 30.4 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (21 of 34 items passed, every other one listed in signoff/pending) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
+Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 6e881a5 (ngspice on the reduced extraction of the OTA and MDAC, fingers as m, and the schematic bias, comparators and clock generator). The run took 24.3 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (22 of 34 items passed, every other one listed in signoff/pending) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9980 | 1.9987 / 1.9985 | 1.9977 / 1.9970 | 1.9986 / 1.9983 | 1.996 to 2.004 |
-| Trim code loaded, A / B (convert) | 33 / 33 | 31 / 31 | 31 / 31 | 35 / 35 | 0 to 63 |
+| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9980 | 1.9997 / 1.9984 | 1.9987 / 1.9981 | 1.9995 / 1.9991 | 1.996 to 2.004 |
+| Trim code loaded, A / B (convert) | 33 / 33 | 30 / 31 | 30 / 30 | 34 / 34 | 0 to 63 |
 | Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | 1 | 2 |
-| Interstage gain over 10 mismatch samples (stage bench) | 1.9951 to 1.9986, sample 1 void | | | | 1.996 to 2.004 (missed) |
-| Raw fraction of ones over 100 cycles | 0.435 | 0.51 | 0.515 | 0.515 | 0.38 to 0.62 |
+| Interstage gain over 10 mismatch samples (stage bench) | 1.9978 to 1.9992 | | | | 1.996 to 2.004 |
+| Raw fraction of ones over 100 cycles | 0.485 | 0.47 | 0.5 | 0.46 | 0.38 to 0.62 |
 | Escapes in those 100 cycles | 0 | 0 | 0 | 0 |  |
 | Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
-| OTA phase margin with the drawn MDAC as its load (deg) | 76.8 | 84.8 | 84.6 | 72.8 | 55 |
-| OTA unity-gain frequency (MHz) | 43.3 | 36.9 | 47.6 | 53.4 |  |
+| OTA phase margin with the drawn MDAC as its load (deg) | 77.3 | 84.4 | 84.4 | 73.7 | 55 |
+| OTA unity-gain frequency (MHz) | 40.3 | 33.8 | 42.0 | 49.9 |  |
 | OTA DC gain (dB) | 79.1 | 76.5 | 77.5 | 79.3 | 72 (budget) |
-| Common-mode loop phase margin (deg) | 98.4 | 104.0 | 101.1 | 97.3 | 45 |
+| Common-mode loop phase margin (deg) | 94.4 | 100.4 | 102.3 | 92.4 | 45 |
 | Bias current (uA) | 10.5 | 10.8 | 7.3 | 11.0 | 10 +-35 % (budget) |
 | Bias start-up after the supply's 90 % point (us) | 0 | 0 | 0 | 0 | 10 |
-| Settling error at 10 MHz against half rate, A / B (%) | -0.003 / 0.003 | 0.023 / 0.008 | 0.078 / 0.094 | 0.053 / 0.000 | 0.02 (missed at ss_hot, ss_cold and ff_cold) |
-| Calibration residue against m Vref, A / B (mV) | 0.38 / 0.39 | 0.06 / 0.34 | 0.14 / 0.22 | 0.19 / 0.28 | 0.5 |
-| Calibration residue at code 22, one arrangement, 0.2 V at the input (mV) | 5.36 | 4.61 | 4.43 | 6.02 | 2.5 to 8.5 |
+| Settling error at 10 MHz against half rate, A / B (%) | 0.014 / 0.001 | 0.023 / 0.013 | 0.156 / 0.125 | 0.026 / 0.000 | 0.02 (missed at ss_hot, ss_cold and ff_cold) |
+| Calibration residue against m Vref, A / B (mV) | 0.39 / 0.32 | 0.02 / 0.32 | 0.15 / 0.29 | 0.17 / 0.19 | 0.5 |
+| Calibration residue at code 22, one arrangement, 0.2 V at the input (mV) | 5.34 | 4.59 | 4.39 | 6.04 | 2.5 to 8.5 |
 | Comparator decision at 5 mV (ns) | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 (budget, missed) |
 | Comparator offset, sigma over 20 samples (mV) | 12.3 | | | | 5 (budget, missed) |
 | Non-overlap gap (ns) | 1.39 | 1.98 | 2.31 | 1.04 | 0.8 to 3 |
@@ -64,95 +64,95 @@ Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit c
 | Switch resistance, worst over 0.65 to 1.15 V (Ohm) | 473 | 765 | 1517 | 192 | 2000 |
 | Power in convert mode (mW) | 1.89 | 1.74 | 1.19 | 2.17 | 5 at tt |
 
-The stage bench's gains at the loaded code (A / B) are 1.9984 / 1.9984 at tt, 1.9989 / 1.9991 at ss_hot, 1.9984 / 1.9956 at ss_cold and 1.9980 / 1.9985 at ff_cold. The mismatch row judges the same bench's ten samples at tt, and signoff reads it as not measured in this run, because sample 1 gave no figure: its stage B lo comparator sat at least 77 mV off, and B's search fits had no spread of decisions (loop notes). Over the other nine samples A gives 1.9975 to 1.9985 and B 1.9951 to 1.9986.
+The stage bench's gains at the loaded code (A / B) are 1.9981 / 1.9983 at tt, 1.9997 / 1.9990 at ss_hot, 1.9990 / 1.9956 at ss_cold and 1.9991 / 1.9994 at ff_cold. Both benches search once at trim code 32, and the settling error is taken there (OTA notes, settling at the trim codes). The mismatch row judges the same bench's ten samples at tt, both stages in each: A gives 1.9978 to 1.9990 and B 1.9982 to 1.9992.
 
-Noise. The OTA's input-referred noise in the amplify phase, from .noise on ota_loop with its real load, is 170 uV rms at tt (142 to 223 uV over the corners), in the same CI run. ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
+Noise. The OTA's input-referred noise in the amplify phase, from .noise on ota_loop with its real load, is 156 uV rms at tt (134 to 198 uV over the corners), in the same CI run. ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
 
 Power. The OTAs draw about 0.49 mA each at tt, 1.5 times the plan's 0.3 mA, which buys their settling at ss_cold.
 
-Corner crossings outside CI are in doc/crossings.md.
+Corner crossings outside CI are in doc/crossings.md, and stage A's DAC drive against the amplify phase for decisions at the thresholds in doc/dac_timing.md.
 
 ## Run times
 
-Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit c98c66c (30.4 minutes on 8 cores, 217 CPU-minutes of user time), from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. The machine ran only this CI.
+Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 6e881a5 (24.3 minutes on 8 cores, 174 CPU-minutes of user time), from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. The machine ran only this CI.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | ff_cold | 1.3 |
+| cal_residue | ff_cold | 1.2 |
 | cal_residue | ss_cold | 1.2 |
 | cal_residue | ss_hot | 1.1 |
-| cal_residue | tt | 1.0 |
+| cal_residue | tt | 1.1 |
 | clockgen | ff_cold | 0.2 |
 | clockgen | ss_cold | 0.3 |
-| clockgen | ss_hot | 0.2 |
+| clockgen | ss_hot | 0.3 |
 | clockgen | tt | 0.3 |
 | cm_loop | ff_cold | 0.3 |
-| cm_loop | ss_cold | 0.2 |
+| cm_loop | ss_cold | 0.3 |
 | cm_loop | ss_hot | 0.2 |
 | cm_loop | tt | 0.2 |
 | comparator | ff_cold | 0.8 |
-| comparator | ss_cold | 0.8 |
-| comparator | ss_hot | 0.8 |
-| comparator | tt | 0.8 |
-| comparator_offset | tt_sample_1 | 0.3 |
-| comparator_offset | tt_sample_2 | 0.3 |
-| comparator_offset | tt_sample_3 | 0.3 |
-| comparator_offset | tt_sample_4 | 0.3 |
-| comparator_offset | tt_sample_5 | 0.3 |
-| comparator_offset | tt_sample_6 | 0.3 |
+| comparator | ss_cold | 0.6 |
+| comparator | ss_hot | 0.7 |
+| comparator | tt | 0.7 |
+| comparator_offset | tt_sample_1 | 0.2 |
+| comparator_offset | tt_sample_2 | 0.2 |
+| comparator_offset | tt_sample_3 | 0.2 |
+| comparator_offset | tt_sample_4 | 0.2 |
+| comparator_offset | tt_sample_5 | 0.2 |
+| comparator_offset | tt_sample_6 | 0.2 |
 | comparator_offset | tt_sample_7 | 0.3 |
 | comparator_offset | tt_sample_8 | 0.3 |
 | comparator_offset | tt_sample_9 | 0.3 |
 | comparator_offset | tt_sample_10 | 0.3 |
 | comparator_offset | tt_sample_11 | 0.3 |
-| comparator_offset | tt_sample_12 | 0.2 |
-| comparator_offset | tt_sample_13 | 0.2 |
+| comparator_offset | tt_sample_12 | 0.3 |
+| comparator_offset | tt_sample_13 | 0.3 |
 | comparator_offset | tt_sample_14 | 0.3 |
 | comparator_offset | tt_sample_15 | 0.3 |
 | comparator_offset | tt_sample_16 | 0.3 |
 | comparator_offset | tt_sample_17 | 0.3 |
 | comparator_offset | tt_sample_18 | 0.3 |
-| comparator_offset | tt_sample_19 | 0.2 |
-| comparator_offset | tt_sample_20 | 0.3 |
-| convert | ff_cold | 20.2 |
-| convert | ss_cold | 19.3 |
-| convert | ss_hot | 17.4 |
-| convert | tt | 18.3 |
+| comparator_offset | tt_sample_19 | 0.3 |
+| comparator_offset | tt_sample_20 | 0.4 |
+| convert | ff_cold | 18.0 |
+| convert | ss_cold | 17.5 |
+| convert | ss_hot | 15.5 |
+| convert | tt | 16.2 |
 | ctrl_cosim | ff_cold | 0.1 |
 | ctrl_cosim | ss_cold | 0.1 |
-| ctrl_cosim | ss_hot | 0.1 |
-| ctrl_cosim | tt | 0.1 |
-| generate | ff_cold | 15.5 |
-| generate | ss_cold | 15.4 |
-| generate | ss_hot | 13.3 |
-| generate | tt | 13.7 |
+| ctrl_cosim | ss_hot | 0.2 |
+| ctrl_cosim | tt | 0.2 |
+| generate | ff_cold | 10.9 |
+| generate | ss_cold | 10.4 |
+| generate | ss_hot | 9.1 |
+| generate | tt | 9.7 |
 | logic | tt | 0.0 |
-| ota_loop | ff_cold | 0.4 |
+| ota_loop | ff_cold | 0.3 |
 | ota_loop | ss_cold | 0.3 |
-| ota_loop | ss_hot | 0.3 |
+| ota_loop | ss_hot | 0.2 |
 | ota_loop | tt | 0.3 |
-| stage | ff_cold | 6.7 |
-| stage | ss_cold | 6.6 |
-| stage | ss_hot | 5.5 |
-| stage | tt | 5.8 |
-| stage | tt_sample_1 | 4.0 |
-| stage | tt_sample_2 | 4.2 |
-| stage | tt_sample_3 | 4.0 |
-| stage | tt_sample_4 | 4.2 |
-| stage | tt_sample_5 | 4.0 |
-| stage | tt_sample_6 | 4.2 |
-| stage | tt_sample_7 | 3.9 |
-| stage | tt_sample_8 | 3.9 |
-| stage | tt_sample_9 | 4.1 |
-| stage | tt_sample_10 | 3.9 |
+| stage | ff_cold | 5.7 |
+| stage | ss_cold | 5.3 |
+| stage | ss_hot | 4.6 |
+| stage | tt | 4.9 |
+| stage | tt_sample_1 | 3.0 |
+| stage | tt_sample_2 | 3.1 |
+| stage | tt_sample_3 | 3.0 |
+| stage | tt_sample_4 | 2.8 |
+| stage | tt_sample_5 | 2.7 |
+| stage | tt_sample_6 | 2.6 |
+| stage | tt_sample_7 | 2.9 |
+| stage | tt_sample_8 | 2.8 |
+| stage | tt_sample_9 | 2.9 |
+| stage | tt_sample_10 | 2.9 |
 | startup | ff_cold | 0.0 |
 | startup | ss_cold | 0.0 |
 | startup | ss_hot | 0.0 |
 | startup | tt | 0.0 |
 | switch | ff_cold | 0.1 |
-| switch | ss_cold | 0.2 |
+| switch | ss_cold | 0.1 |
 | switch | ss_hot | 0.1 |
-| switch | tt | 0.1 |
-| all benches | sum | 216.6 |
+| switch | tt | 0.2 |
+| all benches | sum | 174.0 |
 
-The sum, 217 core-minutes, is over the 200 that a two-core machine needs to finish CI within two hours (signoff/pending: ci-budget, with the levers taken and tried). It was 480 core-minutes in the clean-clone run of commit 8e13f92, on Magic's full netlists. A second clean-clone .ci/run, of commit 2cdd025 (the same circuits and benches; later commits changed only documents and comments), took 33.5 minutes with the same verdicts, and its bench runs added up to 232 core-minutes by the same script.
+The sum, 174 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The convert and stage benches search once at trim code 32 (convert simulates 11.25 us a corner, a mismatch sample 1.9 us), and generate mode runs with a charge tolerance of 0.1 pC (loop notes, trim search from one code; the deck's comment). The sum was 217 and 232 core-minutes in the clean-clone runs of commits c98c66c and 2cdd025, and 480 in that of commit 8e13f92, on Magic's full netlists.

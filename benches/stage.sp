@@ -154,8 +154,9 @@ while segment < 3
     tran 1n 2202n 0 2n
   end
 
-* The fits take cycles 4 to 9 and 12 to 17, and 4 to 9 at half rate. A amplifies in cycle c the input sampled in
-* the cycle before, and B amplifies A's residue half a cycle later.
+* The fits take cycles 4 to 9 and 12 to 17, and 4 to 9 at half rate. A amplifies in
+* cycle c the input sampled in the cycle before, and B amplifies A's residue half a
+* cycle later.
   let vi = v(vinp) - v(vinn)
   let va = v(xloop.aoutp) - v(xloop.aoutn)
   let vb = v(xloop.boutp) - v(xloop.boutn)

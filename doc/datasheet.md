@@ -155,4 +155,4 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 6
 | switch | tt | 0.2 |
 | all benches | sum | 174.0 |
 
-The sum, 174 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The convert and stage benches search once at trim code 32 (convert simulates 11.25 us a corner, a mismatch sample 1.9 us), and generate mode runs with a charge tolerance of 0.1 pC (loop notes, trim search from one code; the deck's comment). The sum was 217 and 232 core-minutes in the clean-clone runs of commits c98c66c and 2cdd025, and 480 in that of commit 8e13f92, on Magic's full netlists.
+The sum, 174 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The convert and stage benches search once at trim code 32 (convert simulates 11.25 us a corner, a mismatch sample 1.9 us), and generate mode runs with a charge tolerance of 0.1 pC (loop notes, trim search from one code; the deck's comment). A second clean-clone .ci/run, of commit 994e3c0 (which differs from 6e881a5 in documents and one comment only), gave the same results table and verdicts in 27.3 minutes, and its bench runs added up to 196.7 core-minutes. Every run took 6 to 27 % longer there (13 % in the sum), so the machine's speed alone moves the sum by that much, and the margin under 200 is thin. The sum was 217 and 232 core-minutes in the clean-clone runs of commits c98c66c and 2cdd025, and 480 in that of commit 8e13f92, on Magic's full netlists.

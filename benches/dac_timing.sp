@@ -87,26 +87,14 @@ while k < 32
 * the last edge of any DAC drive in the amplify phase, as the last time point at which
 * a drive differs from its state at t1; a drive that does not change has none
   let last = 0
-  let k_drive = 0
-  while k_drive < 3
+  foreach drive on_p on_m on_z
     let state = 0
-    if k_drive eq 0
-      meas tran state find on_p at=$&t1
-      let differs = (time ge t0) * (time le t1) * (on_p ne state)
-    end
-    if k_drive eq 1
-      meas tran state find on_m at=$&t1
-      let differs = (time ge t0) * (time le t1) * (on_m ne state)
-    end
-    if k_drive eq 2
-      meas tran state find on_z at=$&t1
-      let differs = (time ge t0) * (time le t1) * (on_z ne state)
-    end
+    meas tran state find $drive at=$&t1
+    let differs = (time ge t0) * (time le t1) * ($drive ne state)
     let tl = vecmax(time * differs)
     if tl gt last
       let last = tl
     end
-    let k_drive = k_drive + 1
   end
   if last le 0
     let failures = failures + 1

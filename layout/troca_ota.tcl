@@ -470,6 +470,8 @@ foreach item $line_list {
 
 # CMFB SENSE CAPACITORS
 # xcsp is flipped so both bottom-plate straps face the middle, where ctrl joins them on metal4.
+# The plates sit 1.575 um above the device stack and 1.43 um either side of the middle,
+# which leaves the generator's straps at 0.76 um from it whatever the capacitor's size.
 set cap_half [expr {$cmfb_cap_size / 2.0}]
 set cap_y [expr {$stack_top + 1.575 + $cap_half}]
 set cap_dx [expr {1.43 + $cap_half}]

@@ -96,6 +96,9 @@ xmf0p sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xmf1p sinkp ctrl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SWITCHED-CAPACITOR CMFB
+* About 190 fF each, so the sense divides onto ctrl at about 0.73 against the gates of
+* the ctrl sink units, and the output common-mode error over mismatch is about 1.7 times
+* smaller than with 4.85 um plates (OTA notes).
 xcsp outp ctrl sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 xcsn outn ctrl sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 

@@ -74,32 +74,32 @@ Corner crossings outside CI are in doc/crossings.md, and stage A's DAC drive aga
 
 ## Run times
 
-Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 6e881a5 (24.3 minutes on 8 cores, 174 CPU-minutes of user time), from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. The machine ran only this CI.
+Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 9585afd (24.8 minutes on 8 cores, exit 0, the same results table and verdicts as the run of 6e881a5 above; 9585afd differs from it in documents and comments only), from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. The machine ran only this CI.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | ff_cold | 1.2 |
-| cal_residue | ss_cold | 1.2 |
-| cal_residue | ss_hot | 1.1 |
-| cal_residue | tt | 1.1 |
-| clockgen | ff_cold | 0.2 |
-| clockgen | ss_cold | 0.3 |
-| clockgen | ss_hot | 0.3 |
+| cal_residue | ff_cold | 1.4 |
+| cal_residue | ss_cold | 0.9 |
+| cal_residue | ss_hot | 0.8 |
+| cal_residue | tt | 0.9 |
+| clockgen | ff_cold | 0.3 |
+| clockgen | ss_cold | 0.2 |
+| clockgen | ss_hot | 0.2 |
 | clockgen | tt | 0.3 |
-| cm_loop | ff_cold | 0.3 |
-| cm_loop | ss_cold | 0.3 |
+| cm_loop | ff_cold | 0.2 |
+| cm_loop | ss_cold | 0.2 |
 | cm_loop | ss_hot | 0.2 |
 | cm_loop | tt | 0.2 |
-| comparator | ff_cold | 0.8 |
-| comparator | ss_cold | 0.6 |
-| comparator | ss_hot | 0.7 |
-| comparator | tt | 0.7 |
-| comparator_offset | tt_sample_1 | 0.2 |
-| comparator_offset | tt_sample_2 | 0.2 |
-| comparator_offset | tt_sample_3 | 0.2 |
-| comparator_offset | tt_sample_4 | 0.2 |
-| comparator_offset | tt_sample_5 | 0.2 |
-| comparator_offset | tt_sample_6 | 0.2 |
+| comparator | ff_cold | 0.9 |
+| comparator | ss_cold | 0.8 |
+| comparator | ss_hot | 0.8 |
+| comparator | tt | 0.8 |
+| comparator_offset | tt_sample_1 | 0.3 |
+| comparator_offset | tt_sample_2 | 0.3 |
+| comparator_offset | tt_sample_3 | 0.3 |
+| comparator_offset | tt_sample_4 | 0.3 |
+| comparator_offset | tt_sample_5 | 0.3 |
+| comparator_offset | tt_sample_6 | 0.3 |
 | comparator_offset | tt_sample_7 | 0.3 |
 | comparator_offset | tt_sample_8 | 0.3 |
 | comparator_offset | tt_sample_9 | 0.3 |
@@ -113,38 +113,38 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 6
 | comparator_offset | tt_sample_17 | 0.3 |
 | comparator_offset | tt_sample_18 | 0.3 |
 | comparator_offset | tt_sample_19 | 0.3 |
-| comparator_offset | tt_sample_20 | 0.4 |
-| convert | ff_cold | 18.0 |
-| convert | ss_cold | 17.5 |
-| convert | ss_hot | 15.5 |
-| convert | tt | 16.2 |
-| ctrl_cosim | ff_cold | 0.1 |
-| ctrl_cosim | ss_cold | 0.1 |
+| comparator_offset | tt_sample_20 | 0.3 |
+| convert | ff_cold | 18.9 |
+| convert | ss_cold | 18.0 |
+| convert | ss_hot | 16.1 |
+| convert | tt | 17.0 |
+| ctrl_cosim | ff_cold | 0.2 |
+| ctrl_cosim | ss_cold | 0.2 |
 | ctrl_cosim | ss_hot | 0.2 |
 | ctrl_cosim | tt | 0.2 |
-| generate | ff_cold | 10.9 |
-| generate | ss_cold | 10.4 |
-| generate | ss_hot | 9.1 |
-| generate | tt | 9.7 |
+| generate | ff_cold | 10.8 |
+| generate | ss_cold | 10.3 |
+| generate | ss_hot | 8.8 |
+| generate | tt | 10.3 |
 | logic | tt | 0.0 |
-| ota_loop | ff_cold | 0.3 |
-| ota_loop | ss_cold | 0.3 |
-| ota_loop | ss_hot | 0.2 |
-| ota_loop | tt | 0.3 |
-| stage | ff_cold | 5.7 |
-| stage | ss_cold | 5.3 |
-| stage | ss_hot | 4.6 |
-| stage | tt | 4.9 |
-| stage | tt_sample_1 | 3.0 |
+| ota_loop | ff_cold | 0.5 |
+| ota_loop | ss_cold | 0.4 |
+| ota_loop | ss_hot | 0.3 |
+| ota_loop | tt | 0.4 |
+| stage | ff_cold | 5.5 |
+| stage | ss_cold | 5.0 |
+| stage | ss_hot | 4.2 |
+| stage | tt | 4.4 |
+| stage | tt_sample_1 | 3.1 |
 | stage | tt_sample_2 | 3.1 |
-| stage | tt_sample_3 | 3.0 |
-| stage | tt_sample_4 | 2.8 |
-| stage | tt_sample_5 | 2.7 |
-| stage | tt_sample_6 | 2.6 |
-| stage | tt_sample_7 | 2.9 |
-| stage | tt_sample_8 | 2.8 |
-| stage | tt_sample_9 | 2.9 |
-| stage | tt_sample_10 | 2.9 |
+| stage | tt_sample_3 | 2.9 |
+| stage | tt_sample_4 | 3.2 |
+| stage | tt_sample_5 | 3.1 |
+| stage | tt_sample_6 | 3.2 |
+| stage | tt_sample_7 | 3.0 |
+| stage | tt_sample_8 | 2.9 |
+| stage | tt_sample_9 | 3.1 |
+| stage | tt_sample_10 | 3.0 |
 | startup | ff_cold | 0.0 |
 | startup | ss_cold | 0.0 |
 | startup | ss_hot | 0.0 |
@@ -152,7 +152,7 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 6
 | switch | ff_cold | 0.1 |
 | switch | ss_cold | 0.1 |
 | switch | ss_hot | 0.1 |
-| switch | tt | 0.2 |
-| all benches | sum | 174.0 |
+| switch | tt | 0.1 |
+| all benches | sum | 179.0 |
 
-The sum, 174 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The convert and stage benches search once at trim code 32 (convert simulates 11.25 us a corner, a mismatch sample 1.9 us), and generate mode runs with a charge tolerance of 0.1 pC (loop notes, trim search from one code; the deck's comment). A second clean-clone .ci/run, of commit 994e3c0 (which differs from 6e881a5 in documents and one comment only), gave the same results table and verdicts in 27.3 minutes, and its bench runs added up to 196.7 core-minutes. Every run took 6 to 27 % longer there (13 % in the sum), so the machine's speed alone moves the sum by that much, and the margin under 200 is thin. The sum was 217 and 232 core-minutes in the clean-clone runs of commits c98c66c and 2cdd025, and 480 in that of commit 8e13f92, on Magic's full netlists.
+The sum, 179 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The convert and stage benches search once at trim code 32 (convert simulates 11.25 us a corner, a mismatch sample 1.9 us), and generate mode runs with a charge tolerance of 0.1 pC (loop notes, trim search from one code; the deck's comment). The same benches added up to 174.0 core-minutes in the run of 6e881a5 and to 196.7 in one of 994e3c0 an hour later, where every run took 6 to 27 % longer: the machine's speed alone moves the sum by that much, so the margin under 200 is thin. The sum was 217 and 232 core-minutes in the clean-clone runs of commits c98c66c and 2cdd025, and 480 in that of commit 8e13f92, on Magic's full netlists.

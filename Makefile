@@ -2,10 +2,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/troca_ctrl_cosim.vvp
 LOGIC_TB := build/troca_ctrl_tb.vvp
+MODEL_SOURCES := rtl/troca_ctrl.sv model/troca_model.sv tb/troca_model_run.sv
+MODEL := build/model/troca_model_run
+MODEL_VVP := build/troca_model_run.vvp
 
-.PHONY: all cosim convert crossings dac-timing escape-check layout logic-test plots reduced signoff test clean
+.PHONY: all cosim convert crossings dac-timing escape-check layout logic-test model model-test plots reduced signoff test clean
 
-all: cosim
+all: cosim model
 
 # CONTROLLER IMAGES
 cosim: $(COSIM)
@@ -20,6 +23,26 @@ $(LOGIC_TB): rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv
 
 logic-test: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
+
+# REAL-NUMBER MODEL AROUND THE CONTROLLER
+# A random-stream run of 2^21 cycles takes about 3.4 minutes in Icarus and 3 s compiled
+# by Verilator, with the same bits (tests/model_images_test.tcl), so the benches run the
+# Verilator image and the tests hold the two together.
+model: $(MODEL) $(MODEL_VVP)
+
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -O3 --top-module troca_model_run -Mdir build/model/obj -o ../troca_model_run $(MODEL_SOURCES) > build/model/verilator.log
+	test -x $@
+
+$(MODEL_VVP): $(MODEL_SOURCES)
+	mkdir -p build
+	iverilog -g2012 -Wall -s troca_model_run -o $@ $(MODEL_SOURCES)
+
+model-test: model
+	tclsh tests/estimators_test.tcl
+	tclsh tests/spectrum_test.tcl
+	tclsh tests/model_images_test.tcl
 
 # LAYOUT
 # Each drawn block is one Magic script that writes its GDS into the folder it runs in.
@@ -60,8 +83,12 @@ plots: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png; done
 
 # MAIN JOB
-convert: cosim reduced
-	$(SIGNOFF) sim signoff/troca.toml convert --corner tt
+# signoff sim exits non-zero on any unmet row, so the job fails only when the
+# conversion left no table, and prints the table either way.
+convert: cosim model reduced
+	-$(SIGNOFF) sim signoff/troca.toml convert --corner tt --out build/convert
+	@test -s build/convert/spec/convert/tt/convert_table.txt || { echo "convert: the simulation failed, see build/convert/spec/convert/tt" >&2; exit 1; }
+	@cat build/convert/spec/convert/tt/convert_table.txt
 
 # GENERATE-MODE SEEDS AT 1.1 TIMES FULL SCALE AND AT FULL SCALE
 escape-check: cosim reduced
@@ -76,10 +103,10 @@ dac-timing: reduced
 	tclsh scripts/dac_timing.tcl
 
 # SIGN-OFF
-signoff: cosim layout reduced
+signoff: cosim model layout reduced
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-test: logic-test signoff
+test: logic-test model-test signoff
 
 clean:
-	rm -rf $(COSIM) $(LOGIC_TB) build/signoff build/escape
+	rm -rf $(COSIM) $(LOGIC_TB) $(MODEL_VVP) build/model build/signoff build/escape build/convert

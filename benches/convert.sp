@@ -80,6 +80,7 @@ xloop vdd 0 clk vinp vinn refp refn vcm sel_in cal_a cal_b cal_pol
 + a_hi a_lo b_hi b_lo troca_loop
 
 .control
+set num_threads=1
 save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn) v(vcm) v(vdd)
 + v(a_hi) v(a_lo) v(b_hi) v(b_lo) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(code7) v(code8) i(vvdd) i(vrefp) i(vrefn) i(vvcm) v(vinp) v(vinn)
@@ -87,6 +88,7 @@ let failures = 0
 let fit_residual_limit = 2m
 let gains = vector(4)
 let steps = vector(4)
+let offsets = vector(4)
 let vref = 0
 let load_a = 0
 let load_b = 0
@@ -182,6 +184,7 @@ while job < 2
 .include $ROOT/benches/stage_fit.inc
     let gains[2 * job + stage] = fit_gain
     let steps[2 * job + stage] = fit_step
+    let offsets[2 * job + stage] = fit_offset
     let stage = stage + 1
   end
   let job = job + 1
@@ -193,6 +196,20 @@ let g = gains[2]
 echo "gain = $&g"
 let g = gains[3]
 echo "gain = $&g"
+
+* each stage at its loaded code, for the model of the same conversions
+let g = gains[2]
+let d = steps[2]
+let o = offsets[2]
+echo "loaded_gain_a = $&g"
+echo "loaded_step_a = $&d"
+echo "loaded_offset_a = $&o"
+let g = gains[3]
+let d = steps[3]
+let o = offsets[3]
+echo "loaded_gain_b = $&g"
+echo "loaded_step_b = $&d"
+echo "loaded_offset_b = $&o"
 
 * codes of frames 2 to 10, read in cycle 7; D1 against the input's zone in cycle 1
 let codev = 0
@@ -222,7 +239,7 @@ while f < 9
   if level lt -5
     let failures = failures + 1
   end
-  let codes[f] = level
+  let codes[f] = floor(level + 0.5)
   let level = -10
   let t = 2345n + f * 1u
   meas tran level find da at=$&t
@@ -236,14 +253,18 @@ while f < 9
   let f = f + 1
 end
 let lsb = 0.5 / 256
-let code_zero = codes[0]
-echo "code_zero = $&code_zero"
+let f = 0
+while f < 9
+  let level = inputs[f]
+  let code = codes[f]
+  echo "conversion_input = $&level"
+  echo "conversion_code = $&code"
+  let f = f + 1
+end
 let f = 1
 while f < 9
   let ideal = floor(inputs[f] / lsb + 0.5)
   let error = abs(codes[f] - codes[0] - ideal)
-  let code = codes[f]
-  echo "input $&f: code $&code, ideal offset $&ideal"
   echo "code_error_lsb = $&error"
   let f = f + 1
 end

@@ -1,4 +1,4 @@
-TROCA stage bench: trim search, gain after trim, settling and calibration residues
+TROCA stage bench: trim search and gain after trim
 
 .include $ROOT/spice/troca_stage.sp
 .include $ROOT/spice/troca_loop.sp
@@ -11,7 +11,6 @@ TROCA stage bench: trim search, gain after trim, settling and calibration residu
 * Cycle c starts at the rising edge at (c + 1) period.
 .param period=100n code_search=32
 .csparam code_search={code_search}
-.csparam mismatch={MC_MM_SWITCH}
 .include $ROOT/benches/fixture.sp
 
 * KLU solves the loop about twice as fast as the default sparse solver.
@@ -35,16 +34,10 @@ rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
 * CONTROLS
-* After the second segment both stages take the calibration sample in both arrangements:
-* cal_a (rising edges) in cycles 18 and 19, cal_b (falling edges) in the second halves of
-* cycles 18 and 19, and cal_pol swaps the arrangement from cycle 19 on. A's residues
-* come out in the first halves of cycles 19 and 20, B's in their second halves.
-.func rise(c) {(c + 1)*period + 1n}
-.func fall(c) {(c + 1.5)*period + 1n}
 vsel sel_source 0 {vdd}
-vcala cal_a_source 0 pwl(0 0 {rise(18)} 0 {rise(18)+0.5n} {vdd} {rise(20)} {vdd} {rise(20)+0.5n} 0)
-vcalb cal_b_source 0 pwl(0 0 {fall(18)} 0 {fall(18)+0.5n} {vdd} {fall(20)} {vdd} {fall(20)+0.5n} 0)
-vpol cal_pol_source 0 pwl(0 0 {rise(19)} 0 {rise(19)+0.5n} {vdd})
+vcala cal_a_source 0 0
+vcalb cal_b_source 0 0
+vpol cal_pol_source 0 0
 
 * TRIM WORD
 * Each bit is code_search's bit up to the second half of cycle 10 from a PWL source, in
@@ -114,14 +107,13 @@ xloop vdd 0 clk vinp vinn refp refn vcm sel_in cal_a cal_b cal_pol
 + a_hi a_lo b_hi b_lo troca_loop
 
 .control
+set num_threads=1
 save v(xloop.aoutp) v(xloop.aoutn) v(xloop.boutp) v(xloop.boutn) v(refp) v(refn) v(vdd)
 + v(vinp) v(vinn) v(a_hi) v(a_lo) v(b_hi) v(b_lo)
 let failures = 0
 let fit_residual_limit = 2m
-let gains = vector(6)
-let steps = vector(6)
-let gains_fast = vector(2)
-let residues = vector(2)
+let gains = vector(4)
+let steps = vector(4)
 let vref = 0
 let load_a = 0
 let load_b = 0
@@ -130,33 +122,18 @@ let segment = 0
 
 * SEARCH AND LOADED CODE
 * The transient stops after the first segment, the found code is set on the trim word,
-* and it goes on. A mismatch sample needs only the gain after trim, so it ends there.
-let stop_at = 19 * p + 2n + 3 * p * (mismatch lt 0.5)
+* and it goes on.
 stop when time = 1160n
-tran 1n $&stop_at
+tran 1n 1902n
 
-while segment < 3
+while segment < 2
   if segment eq 1
 .include $ROOT/benches/trim_code.inc
     resume
   end
-  if segment eq 2
-* the first segment again at half the clock rate, for the settling error; a 100 ns
-* amplify phase is over ten time constants longer than the 10 MHz one at every corner
-    if mismatch gt 0.5
-      break
-    end
-    let gains_fast = gains
-    delete all
-    alterparam period = 200n
-    reset
-    let p = 200n
-    tran 1n 2202n 0 2n
-  end
 
-* The fits take cycles 4 to 9 and 12 to 17, and 4 to 9 at half rate. A amplifies in
-* cycle c the input sampled in the cycle before, and B amplifies A's residue half a
-* cycle later.
+* The fits take cycles 4 to 9 and 12 to 17. A amplifies in cycle c the input sampled in
+* the cycle before, and B amplifies A's residue half a cycle later.
   let vi = v(vinp) - v(vinn)
   let va = v(xloop.aoutp) - v(xloop.aoutn)
   let vb = v(xloop.boutp) - v(xloop.boutn)
@@ -166,42 +143,18 @@ while segment < 3
   let first = 4 + 8 * (segment eq 1)
   let stage = 0
   while stage < 2
-    let fit_in = vector(6)
-    let fit_out = vector(6)
-    let fit_d = vector(6)
-    let k = 0
-    while k < 6
-      let t = (first + k + 1) * p
-      let level = -10
-      if stage eq 0
-        let at = t - 1n
-        meas tran level find vi at=$&at
-        let fit_in[k] = level
-        let level = -10
-        let at = t + p / 2 - 1n
-        meas tran level find va at=$&at
-        let fit_out[k] = level
-        let level = -10
-        let at = t + p / 2 - 5n
-        meas tran level find da at=$&at
-      else
-        let at = t + p / 2 - 1n
-        meas tran level find va at=$&at
-        let fit_in[k] = level
-        let level = -10
-        let at = t + p - 1n
-        meas tran level find vb at=$&at
-        let fit_out[k] = level
-        let level = -10
-        let at = t + p - 5n
-        meas tran level find db at=$&at
-      end
-      if level lt -5
-        let failures = failures + 1
-      end
-      let fit_d[k] = level
-      let k = k + 1
+    let fit_sampled = (first + 1 + vector(6)) * p + stage * p / 2
+    let fit_amplified = fit_sampled + p / 2
+    if stage eq 0
+      set fit_in_wave = vi
+      set fit_out_wave = va
+      set fit_d_wave = da
+    else
+      set fit_in_wave = va
+      set fit_out_wave = vb
+      set fit_d_wave = db
     end
+.include $ROOT/benches/fit_points.inc
     set fit_label = "stage $&stage, segment $&segment"
 .include $ROOT/benches/stage_fit.inc
     let gains[2 * segment + stage] = fit_gain
@@ -224,28 +177,6 @@ while segment < 3
       let k = k + 1
     end
   end
-
-* calibration residues, half the difference of the two arrangements
-  if segment eq 1 & mismatch lt 0.5
-    let level = -10
-    meas tran level find va at=2049n
-    let first_level = level
-    let level = -10
-    meas tran level find va at=2149n
-    if level lt -5
-      let failures = failures + 1
-    end
-    let residues[0] = (first_level - level) / 2
-    let level = -10
-    meas tran level find vb at=2099n
-    let first_level = level
-    let level = -10
-    meas tran level find vb at=2199n
-    if level lt -5
-      let failures = failures + 1
-    end
-    let residues[1] = (first_level - level) / 2
-  end
   let segment = segment + 1
 end
 
@@ -256,24 +187,8 @@ let g = gains[2]
 echo "gain = $&g"
 let g = gains[3]
 echo "gain = $&g"
-
-if mismatch lt 0.5
-  let settling = 100 * (gains[4] - gains_fast[0]) / gains[4]
-  echo "settling_error_pct = $&settling"
-  let settling = 100 * (gains[5] - gains_fast[1]) / gains[5]
-  echo "settling_error_pct = $&settling"
-
-* calibration residue against m Vref from the measured gain and DAC step, m = Cs/Cf - 1
-  let k = 0
-  while k < 2
-    let m = 1 / (vref * gains[2 + k] / steps[2 + k] - 1) - 1
-    let error = 1000 * abs(residues[k] - m * vref)
-    let residue = 1000 * residues[k]
-    let expected = 1000 * m * vref
-    echo "calibration residue of stage $&k: $&residue mV against $&expected mV"
-    echo "cal_check_mv = $&error"
-    let k = k + 1
-  end
+if failures gt 0
+  echo "ERROR: $&failures measures found nothing"
 end
 echo "measure_failures = $&failures"
 .endc

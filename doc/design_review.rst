@@ -10,7 +10,9 @@ that part stands in signoff/pending.
 Findings R1 to R8 and M1 to M4 come from the first review of the plan. C1 to C3
 come from a second reading of the plan and the specification. D1 to D5 were
 found in simulation after the plan was fixed. D1 to D4 change the
-architecture's detail, and D5 is a measured case that is left as it is.
+architecture's detail, and D5 is a measured case that is left as it is. E1
+came from a later reading of the comparator's measured offset against the
+random stream.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +30,8 @@ architecture's detail, and D5 is a measured case that is left as it is.
      - serious
      - Trim units of 1 x 1 um (2.65 fF) behind a 21 fF bridge, load budget
        1.2 pF at cap high, gm sized at ss_hot.
-     - stage bench, settling_error_pct at trim code 32 against a half-rate
-       clock at every corner (own row settling_error); convert bench,
+     - model bench's stage simulation, settling_error_pct at trim code 32
+       against a half-rate clock at every corner (own row settling_error); convert bench,
        interstage_gain at ss_hot, with the drawn MDAC extracted into both
        stages.
    * - R2
@@ -41,7 +43,7 @@ architecture's detail, and D5 is a measured case that is left as it is.
        transparent while the stage samples, holds the DAC-zero force through
        the following amplify phase.
      - convert at ss_cold and ff_cold (dc_error); cal_residue deck at code 22
-       (own row cal_residue, near +5 mV); stage bench cal_check_mv, with
+       (own row cal_residue, near +5 mV); model bench cal_check_mv, with
        cal_pol changed in stage B's sampling phase (finding D1). The
        make-target run of one calibration bit with 1 ps and 3 ns bridge delays
        and the logic-bench check of the cal spans come with the calibration
@@ -133,19 +135,18 @@ architecture's detail, and D5 is a measured case that is left as it is.
      - serious
      - Each output bit is the parity of four raw bits 8 positions apart, each
        raw bit used once (blocks of 32 raw bits).
-     - controller testbench checks the decimation against a reference. The
-       rng_bias row with 3-sigma comparator offsets comes with the model
-       (signoff/pending: model).
+     - controller testbench checks the decimation against a reference; model
+       bench rng_bias and rng_autocorrelation with 3-sigma comparator offsets
+       at every corner (see E1).
    * - C2
      - No bench simulated the calibration configuration on transistors, so a
        wiring fault in it would calibrate every chip wrongly.
      - serious
-     - The stage bench measures the calibration residue of each stage at the
-       loaded trim code in both arrangements and checks it against m Vref
-       from the measured gain and DAC step.
-     - stage bench cal_check_mv at every corner (own row cal_check). The
-       model's use of these residues comes with the model (signoff/pending:
-       model).
+     - The model bench's stage simulation measures the calibration residue
+       of each stage at trim codes 16 and 32 in both arrangements and checks
+       it against m Vref from the measured gain and DAC step. The model takes
+       its calibration samples from these residues.
+     - model bench cal_check_mv at every corner (own row cal_check).
    * - C3
      - The first random bits after a seed or reseed are predictable but were
        marked valid.
@@ -162,7 +163,7 @@ architecture's detail, and D5 is a measured case that is left as it is.
        in the middle of B's sample, and B's residue read -75 mV for -0.1 mV.
      - serious
      - Both decodes take the latched pol.
-     - stage bench, cal_check_mv of stage B with cal_pol changed on a rising
+     - model bench, cal_check_mv of stage B with cal_pol changed on a rising
        edge.
    * - D2
      - At ss_cold the CMFB's control node was reset through minimum
@@ -186,7 +187,7 @@ architecture's detail, and D5 is a measured case that is left as it is.
      - Every latch's pass gate is lvt, in the schematic and the drawn MDAC
        (loop notes). The cal_residue deck holds 0.2 V at its input, over the
        upper threshold.
-     - cal_residue deck at every corner (own row cal_residue); stage bench
+     - cal_residue deck at every corner (own row cal_residue); model bench
        cal_check_mv at ss_cold (own row cal_check).
    * - D4
      - Over mismatch the OTA's output common mode sat up to 54 mV from vcm:
@@ -210,3 +211,21 @@ architecture's detail, and D5 is a measured case that is left as it is.
        decided early (under 0.02 % of the residue), so the DAC does not wait
        for a valid decision (loop notes).
      - make dac-timing, outside CI (doc/dac_timing.md).
+   * - E1
+     - The comparator offset (12.3 mV sigma over 20 samples at tt, against
+       the plan's 5 mV) is larger than the random stream can bear. Only the
+       width of each stage's middle zone matters to the stream. With each
+       comparator 3 sigma out so that the zone widens by 74 mV, the decimated
+       stream's bias (0.0044 to 0.0068) and lag-1 autocorrelation (0.0070 to
+       0.0115) miss 0.002 and 0.005 at every corner. Narrowed by as much, the
+       zone sets off the escape detector, which reseeds and discards, and
+       the stream meets both limits.
+     - serious
+     - None yet. Larger pairs, offset cancellation or a trim of each stage's
+       zone width are left to the comparator's own work, and this design
+       changes no comparator (signoff/pending: rng_bias and
+       rng_autocorrelation, with both patterns' figures).
+     - model bench rng_bias and rng_autocorrelation at every corner, the worse
+       of the widening and narrowing patterns, both in the log; own rows
+       rng_bias_nominal and rng_autocorrelation_nominal with the simulated
+       systematic offsets alone.

@@ -6,17 +6,8 @@ xclock vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb troca_clockgen
 xbias vdd vss ibias_a ibias_b troca_bias
 
 * THRESHOLD LADDER
-* 8 x 31 kOhm of res_high_po across refp and refn, 210 kOhm at low res. Its 2 uA through
-* the 50 Ohm reference sources moves the on-chip Vref by 0.04 %, which the trim formula
-* reads back anyway.
-xr0 refn l1 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xr1 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xr2 l2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xr3 tap3 l4 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xr4 l4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xr5 tap5 l6 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xr6 l6 l7 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xr7 l7 refp vss sky130_fd_pr__res_high_po w=0.35 l=30
+* taps at 3/8 and 5/8 of Vref, vcm -+ 62.5 mV
+xladder refp refn tap3 tap5 vss troca_ladder
 
 * STAGES
 * A samples in p2 and amplifies in p1, B the reverse; each stage's loop input is the
@@ -37,7 +28,5 @@ cwp2 p2 vss 40f
 cwp2b p2b vss 40f
 cwp2e p2e vss 40f
 cwp2eb p2eb vss 40f
-cwtap3 tap3 vss 10f
-cwtap5 tap5 vss 10f
 
 .ends troca_loop

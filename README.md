@@ -22,13 +22,14 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 | Path | What it holds |
 |---|---|
-| spice/ | the blocks as SPICE subcircuits: troca_bias, troca_ota, troca_comparator, troca_mdac, troca_clockgen (leaves), troca_stage and troca_loop (parents) |
+| spice/ | the blocks as SPICE subcircuits: troca_bias, troca_ota, troca_comparator, troca_mdac, troca_clockgen, troca_ladder (leaves), troca_stage and troca_loop (parents) |
 | layout/ | Magic scripts that draw troca_ota and troca_mdac (`make layout` writes build/gds) |
 | rtl/troca_ctrl.sv | the controller: frame sequencing, RSD correction, generate mode, escape and reseed, trim load |
-| tb/ | the controller's Icarus testbench and its single-vector wrapper for ngspice's d_cosim |
-| benches/ | ngspice decks, one a bench, and the control-language fit and trim-code step that the convert and stage decks share |
+| model/ | the real-number loop model (troca_model.sv), and the random stream's estimators and the SNDR measurement in Tcl |
+| tb/ | the controller's Icarus testbench, its single-vector wrapper for ngspice's d_cosim, and the run of the controller around the model |
+| benches/ | ngspice decks, one a bench, the control-language includes that several decks share, and the command benches convert and model (Tcl) with the deck runner they share |
 | signoff/ | the sign-off configurations (the IP in troca.toml, the drawn blocks in troca_ota.toml and troca_mdac.toml), the locked limits and the list of open items (signoff/pending) |
-| tests/faults/ | planted faults, each a patch that a [[fault]] applies to a copy of the project |
+| tests/ | the estimators', SNDR and model-image tests (`make model-test`), their cases in tests/cases, and in tests/faults the planted faults, each a patch that a [[fault]] applies to a copy of the project |
 | scripts/ | run-time table of a sign-off run, the crossing runs, the DAC-timing runs, the layout pictures, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
 | doc/ | datasheet, design review table, design notes, crossing runs and plots |
 
@@ -76,15 +77,15 @@ The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-
 
 ## Tools
 
-The project needs the `signoff` command installed on this machine, which judges every figure against the specification's limits, and runs DRC, LVS and extraction of the drawn blocks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The other tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout (whose Python module draws the layout pictures), and the sky130A PDK under PDK_ROOT.
+The project needs the `signoff` command installed on this machine, which judges every figure against the specification's limits, and runs DRC, LVS and extraction of the drawn blocks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The other tools are ngspice 45 with d_cosim, Icarus Verilog 13, Verilator (which compiles the model for its long stream runs; .ci/run installs it with g++ from the distribution when it is missing), Magic, Netgen and KLayout (whose Python module draws the layout pictures), and the sky130A PDK under PDK_ROOT.
 
 ## Commands
 
-Convert at the typical corner (the trim search, then the zero input and eight DC inputs):
+Convert at the typical corner (the trim search, then the zero input and eight DC inputs, and the model on the same inputs), ending with a table of each input, its code, the model's code and their errors:
 
     make convert
 
-The whole test, as CI runs it (controller testbench, the drawn blocks' GDS and reduced netlists, then `signoff run` on every configuration in signoff/):
+The whole test, as CI runs it (controller testbench, the model's own tests, the drawn blocks' GDS and reduced netlists, then `signoff run` on every configuration in signoff/):
 
     make test
 

@@ -92,3 +92,19 @@
 - Cause: a short deck that sweeps A's input so that A's residue walks across B's thresholds gave +1 from 0.18 V at ss_cold and from 0.121 V at tt, with A's output common mode at 0.8705 V at ss_cold against the ladder taps' 0.9003 V. The common-mode error came from the reduced extraction's nf devices (OTA notes, layout notes). With the input switch in place of the loop the input's common mode is 0.9 V, and the thresholds were right.
 - Attempts before the cause was found (scratch decks, not kept): 1 kOhm in series with each comparator's signal input (B still decided +1 only from 0.19 V), and one more 0.5 ns delay cell in each late tap of the clock generator (B still from 0.18 V).
 - Fix: the reduction writes fingers with m. The sweep deck at ss_cold then gave a common mode of 0.9002 V and thresholds between 0.121 and 0.131 V, and in the clean-clone CI run of commit c98c66c generate gave 0.435, 0.51, 0.515 and 0.515 (tt, ss_hot, ss_cold, ff_cold) with no escape at any corner. The comparators' sensitivity to a common-mode difference between their pairs stays in the comparator notes.
+
+## Model stage simulation: trapezoidal ringing in the fits
+- Seen: in the model bench's stage simulation (benches/model_stage.sp) the three-point half-rate settling of stage B read -0.025 % at tt with plain trapezoidal integration, outside the settling row's +-0.02 %, and B's output alternated by up to 30 uV from one time point to the next at the largest step.
+- Cause: the trapezoidal ringing of the OTA notes. It puts up to +-50 uV of integration error on B's 10 MHz points, more than the settling error at tt.
+- Fix: the deck sets xmu=0.4, which damps the ringing and also runs faster. Its gains then read 0.01 to 0.02 % above those of the convert and stage benches, which keep plain trapezoidal integration (stage A at code 32 at tt: 1.99902 against 1.99866). Gear was cleaner still but 40 to 50 % slower.
+
+## Model stage simulation: length and start
+- The deck runs 2.6 us of loop: four cycles of warm-up, five fitted cycles and two residue read-outs at code 16, one cycle lost to the trim change, the same at code 32, and three cycles at half rate that repeat the inputs of the first three code-32 cycles. It takes 3.4 to 4.2 minutes a corner.
+- Four warm-up cycles are the least that holds at ss_cold, where B's output common mode is still 82 mV low in cycle 4 and within 6 mV only from cycle 8. B's code-16 gain at ss_cold is probably about 0.008 % off for it, and the stage and convert benches start the same way.
+- The settling figure at ss_cold depends on the points taken. Against five-point half-rate fits on the same inputs the three-point figure agrees at tt and for stage B at ss_cold (0.164 against 0.163 %), but reads 0.134 against 0.095 % for stage A at ss_cold, where the 10 MHz error is not linear in the step (fit residual 0.09 mV at 10 MHz, 0.02 mV at half rate). Which three cycles are taken moves A's figure between 0.055 and 0.171 %.
+- B's output moves by up to 50 uV with the input that A samples during B's amplify phase, so the half-rate cycles repeat those input steps too. The stage bench's fits carry the same effect.
+
+## Calibration residue against the 10 MHz formula at ss_cold
+- Seen: the model bench's cal_check reads 0.597 mV for stage B at code 32 at ss_cold, over the row's 0.5 mV, and 0.45 mV for B at code 16. The stage bench, which took it at the loaded code with other points, read 0.29 mV there.
+- Cause: at ss_cold B's 10 MHz error is not linear in the step (fit residual 0.17 mV), so the fitted G and VD are not scaled alike and Vref G / VD - 1 moves away from Cf/Cs. The residue itself does not depend on settling. With G and VD from the settled half-rate fit the same residues read 0.08 mV (B) and 0.10 mV (A).
+- Not mended: it is the settling of the settling_error row, which stays open with its attempts (OTA notes). The formula's trim code and the code that nulls the residue can differ by about one step at ss_cold for it, which the calibration search's comparison with the formula's code (row trim_search) will show.

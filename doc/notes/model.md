@@ -1,0 +1,30 @@
+# Model notes
+
+## The model
+model/troca_model.sv is the loop at the level of its stage equations. Each stage amplifies once a half cycle as
+
+    out = G(code) (in + vos) - D VD(code) + e_settle + n
+
+with G, VD and vos on the straight line through their values at trim codes 16 and 32, e_settle = -s (G (in + vos) - D VD) for the stage's relative settling shortfall s at 10 MHz, and n a Gaussian sample of the stage's output noise. Each comparator trips at +Vref/4 or -Vref/4 of the on-chip Vref, plus its own offset. A calibration sample gives the residue that the transistors leave in that arrangement at that code. The output is limited at +-0.7 V differential, the OTA's linear swing at 1.62 V. The controls follow the MDAC's latches: sel_in, cal, cal_pol and trim are taken at the end of the stage's own amplify phase, and a cal taken there forces D = 0 in the next amplify phase.
+
+rtl/troca_ctrl.sv runs around it unchanged (tb/troca_model_run.sv), so frame timing, RSD correction, the XOR, the discard and the parity decimation are the product's. The noise comes from `$dist_normal` on one seed, so a run repeats exactly from its seed.
+
+## Parameters
+The model bench (benches/model.tcl) takes every parameter from block simulations at the same corner, through the corner's header and the drawn blocks' reduced extraction:
+- benches/model_stage.sp runs the loop at 10 MHz and fits out = G in - D VD + offset for both stages at codes 16 and 32, takes the calibration residues of both stages in both arrangements at both codes, and repeats the code-32 fit with a 200 ns clock for the settling shortfall. The fits at 10 MHz hold the shortfall, so the model's settled G and VD are the fitted ones over (1 - s).
+- benches/model_comparator.sp finds the trip points of one stage's two comparators on the real ladder, with all four comparators on its taps.
+- benches/model_noise.sp estimates the noise with .noise, because ngspice's devices are silent in transient: the charge that the capacitors keep when the top plates open (sampled kT/C, referred to the input) and the noise that the next stage keeps from the amplify phase (at the output). The model's n has the rms sqrt(amplify^2 + (G sampled)^2).
+- The trim code is the one that the transistor benches would load: Cf/Cs = Vref G / VD - 1 on its straight line through codes 16 and 32, rounded to the code nearest Cf = Cs.
+
+## Random stream runs compiled by Verilator
+- Seen: one 2^20-bit stream run (2^21 cycles of controller and model) took 3.4 minutes in Icarus. The model bench needs three a corner, and runs again under its fault, so about 80 core-minutes of the CI budget of 200 would go to Icarus alone.
+- Cause: Icarus spends about 25 us a cycle in the controller and 75 us in the model's function calls.
+- Fix: `make model` compiles the same sources with Verilator (3.3 s a stream) for the benches, and builds the Icarus image beside it. tests/model_images_test.tcl runs both images on a 16,384-bit stream, nine conversions and a short sine, and requires the same output to the byte, since both take `$dist_normal` from the standard's algorithm.
+
+## Icarus limits met on the way
+- A `case` on a string compared nothing and stopped vvp with an operand width error, so the job is chosen with `if` and `==`.
+- A queue of reals in an automatic task crashed vvp at start-up, as the controller's queue did (controller notes); the input list is a fixed array.
+- Associative arrays and function output arguments are refused, so the parameters come as plusargs, `+name=value`, each one required.
+
+## Narrowed zones and the escape detector
+With each stage's middle zone narrowed (both comparators 3 sigma toward zero), two successive decisions of the same sign happen inside the map's invariant interval: at +-88 mV thresholds a residue of 0.1 V gives +1, then -0.3 V and -0.1 V give -1 twice. The controller takes that for an escape, reseeds and discards, so the narrowing pattern takes several times more cycles for its 2^20 bits. The stream run bounds the cycles at 64 a bit, and the bench log gives each run's cycles and escapes.

@@ -6,10 +6,21 @@ if {$folder eq "" || ![file isdirectory $folder/spec]} {
     exit 1
 }
 
+# The runs of the planted faults count too, since each reruns its row's bench.
+set benches {}
+foreach bench [lsort [glob -nocomplain -type d $folder/spec/*]] {
+    lappend benches [file tail $bench] $bench
+}
+foreach fault [lsort [glob -nocomplain -type d $folder/faults/*]] {
+    foreach bench [lsort [glob -nocomplain -type d $fault/run/spec/*]] {
+        lappend benches "[file tail $bench] under fault [file tail $fault]" $bench
+    }
+}
+
 puts "| Bench | Run | Minutes |"
 puts "|---|---|---|"
 set total 0.0
-foreach bench [lsort [glob -nocomplain -type d $folder/spec/*]] {
+foreach {label bench} $benches {
     foreach run [lsort -dictionary [glob -nocomplain -type d $bench/*]] {
         set start ""
         foreach name {run.sp header.spice} {
@@ -25,7 +36,7 @@ foreach bench [lsort [glob -nocomplain -type d $folder/spec/*]] {
         }
         set minutes [expr {($end - $start) / 60.0}]
         set total [expr {$total + $minutes}]
-        puts [format "| %s | %s | %.1f |" [file tail $bench] [file tail $run] $minutes]
+        puts [format "| %s | %s | %.1f |" $label [file tail $run] $minutes]
     }
 }
 

@@ -35,35 +35,35 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit 6e881a5 (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators and clock generator, all four corners; 24.3 minutes on 8 cores, verdict SIGNOFF OPEN). signoff marks a row "on the schematic" while some of its blocks (here the bias, comparators and clock generator) are simulated without a layout. doc/datasheet.md, section Results, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
+The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit 8fcec6a (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 29.2 minutes on 8 cores, verdict SIGNOFF OPEN with the ladder fault caught). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner. doc/datasheet.md, sections Results and Model, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Convert mode, eight DC inputs, error after zero-code subtraction, at typical (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.485 |  | tt | 0.485 | 0.485 | met on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.52 |  | tt | 0.52 | 0.52 | met on the schematic |
 | Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 | 1.998 |  | tt | 1.998 | 1.9997 | met on the schematic |
 | Interstage gain after trim, single-stage bench, 10 fixed-seed mismatch samples (transistors) | at least 1.996, at most 2.004 | 1.9978 |  | tt sample 5 | 1.9978 | 1.9992 | met on the schematic |
 | Convert mode, eight DC inputs across 90 % of full scale, error after zero-code subtraction (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.46 |  | ff_cold | 0.46 | 0.5 | met on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.435 |  | ss_hot | 0.435 | 0.535 | met on the schematic |
 | Generate mode, longest run of cycles with a stage output at a rail (transistors) | at most 8 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | OTA differential loop phase margin, amplify phase with its real load (transistors) | at least 55 | 73.732 | deg | ff_cold | 73.732 | 84.372 | met on the schematic |
 | OTA common-mode feedback loop phase margin, amplify phase (transistors) | at least 45 | 92.401 | deg | ff_cold | 92.401 | 102.28 | met on the schematic |
 | Bias reference start-up, supply ramp to half the design current (transistors) | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 | 1.8862 | mW | tt | 1.8862 | 1.8862 | met on the schematic |
+| Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 | 1.8863 | mW | tt | 1.8863 | 1.8863 | met on the schematic |
 | Start-up calibration done after reset release (model) | at most 400 |  | cycles |  |  |  | not measured |
-| Decimated random stream over 2^20 bits, magnitude of bias from one half (model) | at most 0.002 |  |  |  |  |  | not measured |
-| Decimated random stream over 2^20 bits, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 |  |  |  |  |  | not measured |
+| Decimated random stream over 2^20 bits, magnitude of bias from one half (model) | at most 0.002 | 0.0067673 |  | ss_cold | 0.004425 | 0.0067673 | missed on the schematic |
+| Decimated random stream over 2^20 bits, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 | 0.011513 |  | tt | 0.0069994 | 0.011513 | missed on the schematic |
 | Calibration search against the trim code computed from measured transistor gain, every stage (model) | at most 1 |  | codes |  |  |  | not measured |
-| Model and transistor codes on every DC input (model against transistors) | at most 1 |  | LSB |  |  |  | not measured |
-| Convert mode SNDR, sine near full scale (model) | at least 53 |  | dB |  |  |  | not measured (stretch) |
+| Model and transistor codes on every DC input (model against transistors) | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| Convert mode SNDR, sine near full scale (model) | at least 53 | 54.792 | dB | ss_hot | 54.792 | 54.861 | met on the schematic (stretch) |
 | Self-checking controller bench around the model, failed checks (RTL) | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus, outputs unknown after reset (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow, routing violations (layout) | at most 0 |  |  |  |  |  | not measured |
 | Controller setup slack at slow and fast corners, 5 % derate (layout) | at least 0 |  | ns |  |  |  | not measured |
 | Controller hold slack at slow and fast corners, 5 % derate (layout) | at least 0 |  | ns |  |  |  | not measured |
 | Signal switch resistance over 0.65 to 1.15 V, the phase-margin budget's 2 kOhm (transistors) | at most 2000 | 1517.1 | Ohm | ss_cold | 191.52 | 1517.1 | met |
-| Gain at 10 MHz against a half-rate clock, trim code 32, the OTA settling budget (transistors) | at least -0.02, at most 0.02 | 0.15568 | % | ss_cold | 0.00024041 | 0.15568 | missed on the schematic |
-| Calibration residue of each stage at the loaded trim code against m Vref from the measured gain and DAC step (transistors) | at most 0.5 | 0.39411 | mV | tt | 0.019737 | 0.39411 | met on the schematic |
+| Gain at 10 MHz against a half-rate clock, trim code 32, the OTA settling budget (transistors) | at least -0.02, at most 0.02 | 0.16364 | % | ss_cold | -0.0053972 | 0.16364 | missed on the schematic |
+| Calibration residue of each stage at trim codes 16 and 32 against m Vref from the measured gain and DAC step (transistors) | at most 0.5 | 0.5969 | mV | ss_cold | 0.0055835 | 0.5969 | missed on the schematic |
 | Stage A calibration residue in one arrangement at code 22, near +5 mV and never a reference step (transistors) | at least 2.5, at most 8.5 | 4.3918 | mV | ss_cold | 4.3918 | 6.0374 | met on the schematic |
 | OTA output common mode less vcm at the amplify-phase operating point (transistors) | at least -10, at most 10 | 0.66802 | mV | ss_hot | -0.10054 | 0.66802 | met on the schematic |
 | The same on the common-mode loop bench (transistors) | at least -10, at most 10 | 0.66802 | mV | ss_hot | -0.10054 | 0.66802 | met on the schematic |
@@ -74,6 +74,8 @@ The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-
 | Lead of p1e and p2e falling before p1 and p2 (transistors) | at least 0.3 | 0.40902 | ns | ff_cold | 0.40902 | 0.94554 | met on the schematic |
 | Controller through the co-simulation bridges and kit buffers, frames with a wrong code (RTL in ngspice) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 | Controller unit testbench: RSD codes, frame timing, seeds, discard, decimation, escape and reseed, trim load (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Decimated random stream over 2^20 bits with every comparator at its simulated systematic offset, magnitude of bias from one half (model) | at most 0.002 | 0.00050545 |  | tt | 0.0001421 | 0.00050545 | met on the schematic |
+| The same stream, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 | 0.0018858 |  | ss_cold | 0.0010032 | 0.0018858 | met on the schematic |
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 TROCA converts a differential input of 1 Vpp full scale into a 9-bit code at 1 MS/s, and the same loop, left closed, gives random bits at 20 Mbit/s raw and 5 Mbit/s after decimation. It runs from 1.62 to 1.98 V over -40 to 125 C on SKY130, from a 10 MHz clock and three references (refp 1.15 V, refn 0.65 V, vcm 0.9 V).
 
-Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every loop bench simulates their extracted netlists (capacitance only) in both stages, as scripts/reduce_extracted.tcl reduces them: the gate fingers that Magic writes one by one are written as one instance of one finger's width with m the count, and wiring coupling under 0.1 fF is moved to ground at both nets except on the summing nodes, trim bridges, OTA inputs and outputs. signoff matches the reduced netlists against the schematics, and the drawn blocks' own configurations judge Magic's full netlists. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. No figure is from the model, which is not built yet.
+Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every loop bench simulates their extracted netlists (capacitance only) in both stages, as scripts/reduce_extracted.tcl reduces them: the gate fingers that Magic writes one by one are written as one instance of one finger's width with m the count, and wiring coupling under 0.1 fF is moved to ground at both nets except on the summing nodes, trim bridges, OTA inputs and outputs. signoff matches the reduced netlists against the schematics, and the drawn blocks' own configurations judge Magic's full netlists. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. The random stream, SNDR and the model's codes come from the real-number model (model/troca_model.sv) around the controller's RTL, whose parameters the model bench takes from block simulations at the same corner (section Model).
 
 ## Pins
 
@@ -37,15 +37,16 @@ Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, wit
 
 ## Results
 
-Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 6e881a5 (ngspice on the reduced extraction of the OTA and MDAC, fingers as m, and the schematic bias, comparators and clock generator). The run took 24.3 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (22 of 34 items passed, every other one listed in signoff/pending) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). Rows of the model and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
+Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 8fcec6a (ngspice on the reduced extraction of the OTA and MDAC, fingers as m, and the schematic bias, comparators, clock generator and ladder). The run took 29.2 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (24 of 36 items passed, every other one listed in signoff/pending, and the ladder fault caught) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). The rows of the start-up calibration and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9980 | 1.9997 / 1.9984 | 1.9987 / 1.9981 | 1.9995 / 1.9991 | 1.996 to 2.004 |
+| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9980 | 1.9997 / 1.9984 | 1.9984 / 1.9981 | 1.9995 / 1.9991 | 1.996 to 2.004 |
 | Trim code loaded, A / B (convert) | 33 / 33 | 30 / 31 | 30 / 30 | 34 / 34 | 0 to 63 |
 | Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | 1 | 2 |
+| Largest difference of the model's codes from the transistors' on the nine inputs (LSB) | 1 | 1 | 0 | 1 | 1 |
 | Interstage gain over 10 mismatch samples (stage bench) | 1.9978 to 1.9992 | | | | 1.996 to 2.004 |
-| Raw fraction of ones over 100 cycles | 0.485 | 0.47 | 0.5 | 0.46 | 0.38 to 0.62 |
+| Raw fraction of ones over 100 cycles | 0.52 | 0.435 | 0.535 | 0.5 | 0.38 to 0.62 |
 | Escapes in those 100 cycles | 0 | 0 | 0 | 0 |  |
 | Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
 | OTA phase margin with the drawn MDAC as its load (deg) | 77.3 | 84.4 | 84.4 | 73.7 | 55 |
@@ -54,8 +55,8 @@ Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 6
 | Common-mode loop phase margin (deg) | 94.4 | 100.4 | 102.3 | 92.4 | 45 |
 | Bias current (uA) | 10.5 | 10.8 | 7.3 | 11.0 | 10 +-35 % (budget) |
 | Bias start-up after the supply's 90 % point (us) | 0 | 0 | 0 | 0 | 10 |
-| Settling error at 10 MHz against half rate, A / B (%) | 0.014 / 0.001 | 0.023 / 0.013 | 0.156 / 0.125 | 0.026 / 0.000 | 0.02 (missed at ss_hot, ss_cold and ff_cold) |
-| Calibration residue against m Vref, A / B (mV) | 0.39 / 0.32 | 0.02 / 0.32 | 0.15 / 0.29 | 0.17 / 0.19 | 0.5 |
+| Settling error at 10 MHz against half rate, code 32, A / B (%) (model bench) | 0.003 / -0.000 | 0.048 / 0.016 | 0.134 / 0.164 | -0.005 / -0.000 | 0.02 (missed at ss_hot and ss_cold) |
+| Calibration residue against m Vref, worse of codes 16 and 32, A / B (mV) (model bench) | 0.24 / 0.32 | 0.07 / 0.20 | 0.15 / 0.60 | 0.01 / 0.17 | 0.5 (missed at ss_cold) |
 | Calibration residue at code 22, one arrangement, 0.2 V at the input (mV) | 5.34 | 4.59 | 4.39 | 6.04 | 2.5 to 8.5 |
 | Comparator decision at 5 mV (ns) | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 (budget, missed) |
 | Comparator offset, sigma over 20 samples (mV) | 12.3 | | | | 5 (budget, missed) |
@@ -64,87 +65,103 @@ Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 6
 | Switch resistance, worst over 0.65 to 1.15 V (Ohm) | 473 | 765 | 1517 | 192 | 2000 |
 | Power in convert mode (mW) | 1.89 | 1.74 | 1.19 | 2.17 | 5 at tt |
 
-The stage bench's gains at the loaded code (A / B) are 1.9981 / 1.9983 at tt, 1.9997 / 1.9990 at ss_hot, 1.9990 / 1.9956 at ss_cold and 1.9991 / 1.9994 at ff_cold. Both benches search once at trim code 32, and the settling error is taken there (OTA notes, settling at the trim codes). The mismatch row judges the same bench's ten samples at tt, both stages in each: A gives 1.9978 to 1.9990 and B 1.9982 to 1.9992.
+The mismatch row judges the stage bench's ten samples at tt, both stages in each: A gives 1.9978 to 1.9990 and B 1.9982 to 1.9992. Generate mode is chaotic, so its 100 cycles follow another orbit whenever the netlist's order changes the time steps. Its fraction of ones moved from 0.46 to 0.5 in the previous run to 0.435 to 0.535 here, when the ladder became its own cell. The settling error and the calibration residues are now taken by the model bench's stage simulation at codes 16 and 32, with xmu 0.4 (loop notes), where the stage bench took them at code 32 and at the loaded code.
 
-Noise. The OTA's input-referred noise in the amplify phase, from .noise on ota_loop with its real load, is 156 uV rms at tt (134 to 198 uV over the corners), in the same CI run. ngspice's devices are silent in transient, so this is an estimate and no transient figure includes noise.
+Noise. ngspice's devices are silent in transient, so no transient figure includes noise, and the noise is an estimate from .noise on held phases (benches/model_noise.sp). The charge that Cs, Cf and the trim bridge keep when the top plates open gives 103 uV rms differential at the stage input at tt (78 to 109 uV over the corners, against 2kT/C of 116 uV for the nominal 611 fF). The amplify phase leaves 252 uV rms at the output as the next stage keeps it (172 to 254 uV). One stage is then 163 uV rms input-referred at a gain of 2 (116 to 167 uV), inside the plan's 250 uV. The model adds both to every amplification as one Gaussian sample.
 
 Power. The OTAs draw about 0.49 mA each at tt, 1.5 times the plan's 0.3 mA, which buys their settling at ss_cold.
 
 Corner crossings outside CI are in doc/crossings.md, and stage A's DAC drive against the amplify phase for decisions at the thresholds in doc/dac_timing.md.
 
+## Model
+
+The model bench runs three block simulations at each corner, through the corner's models and the drawn blocks' reduced extraction: the loop at 10 MHz with stage fits at trim codes 16 and 32, the calibration residues in both arrangements and a half-rate segment (2.6 us), the trip points of one stage's comparators on the ladder, and the noise above. The model then runs around the controller's RTL, compiled by Verilator (model notes), for three streams of 2^20 decimated bits and a sine. The comparators' offset patterns of design review E1 move every comparator by three times the comparator_offset row's sigma (12.29 mV at tt in the clean-clone CI run of 6e881a5, typed into the bench), so that each stage's middle zone widens, or narrows. The figures below are from the same CI run as the results above.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Comparator trip point less +-Vref/4, hi / lo (mV) | 3.72 / -3.72 | 0.81 / -0.81 | 4.33 / -4.24 | 7.78 / -7.73 | |
+| Trim code from G and VD at codes 16 and 32, A / B | 32 / 33 | 30 / 31 | 30 / 31 | 34 / 34 | |
+| Stream with the simulated offsets: bias / largest autocorrelation | 0.00051 / 0.0013 | 0.00014 / 0.0015 | 0.00038 / 0.0019 | 0.00050 / 0.0010 | 0.002 / 0.005 |
+| Zones widened by 3 sigma: bias / largest autocorrelation (lag 1) | 0.0062 / 0.0115 | 0.0044 / 0.0070 | 0.0068 / 0.0098 | 0.0061 / 0.0081 | 0.002 / 0.005 (missed) |
+| Zones narrowed by 3 sigma: bias / largest autocorrelation (lag 1) | 0.0007 / 0.0010 | 0.0012 / 0.0041 | 0.0016 / 0.0023 | 0.0007 / 0.0017 | 0.002 / 0.005 |
+| Cycles for 2^20 bits, nominal / widened / narrowed (millions) | 2.10 / 2.10 / 9.66 | 2.10 / 2.10 / 18.4 | 2.10 / 2.10 / 8.42 | 2.10 / 2.73 / 4.30 | |
+| SNDR, 0.47 V sine in bin 1031 of 4096 conversions (dB) | 54.80 | 54.79 | 54.86 | 54.85 | 53 (stretch) |
+
+The rows rng_bias and rng_autocorrelation take the worse of the two patterns and miss at every corner, in the widened pattern (design review E1). The narrowed zones set off the escape detector, which reseeds and discards: 0.12 to 1.14 million escapes for 2^20 bits. The convert bench runs the model with its own run's G, VD and offset of each stage at the loaded code, no noise and nominal comparators, and the model's codes stay within 1 LSB of the transistors' (table above).
+
 ## Run times
 
-Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 9585afd (24.8 minutes on 8 cores, exit 0, the same results table and verdicts as the run of 6e881a5 above; 9585afd differs from it in documents and comments only), from scripts/runtimes.tcl on its output folder. Each run is one ngspice process on one thread, so the sum is in core-minutes. The machine ran only this CI.
+Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 8fcec6a (29.2 minutes on 8 cores, exit 0), from scripts/runtimes.tcl on its output folder, in the version committed after that run, which counts the runs of the planted fault too. Each run is one ngspice or command process on one thread, so the sum is in core-minutes. The machine ran only this CI.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | ff_cold | 1.4 |
-| cal_residue | ss_cold | 0.9 |
-| cal_residue | ss_hot | 0.8 |
-| cal_residue | tt | 0.9 |
-| clockgen | ff_cold | 0.3 |
+| cal_residue | ff_cold | 1.2 |
+| cal_residue | ss_cold | 1.1 |
+| cal_residue | ss_hot | 1.1 |
+| cal_residue | tt | 1.0 |
+| clockgen | ff_cold | 0.2 |
 | clockgen | ss_cold | 0.2 |
 | clockgen | ss_hot | 0.2 |
-| clockgen | tt | 0.3 |
-| cm_loop | ff_cold | 0.2 |
+| clockgen | tt | 0.2 |
+| cm_loop | ff_cold | 0.3 |
 | cm_loop | ss_cold | 0.2 |
 | cm_loop | ss_hot | 0.2 |
 | cm_loop | tt | 0.2 |
-| comparator | ff_cold | 0.9 |
-| comparator | ss_cold | 0.8 |
-| comparator | ss_hot | 0.8 |
+| comparator | ff_cold | 0.7 |
+| comparator | ss_cold | 0.7 |
+| comparator | ss_hot | 0.7 |
 | comparator | tt | 0.8 |
 | comparator_offset | tt_sample_1 | 0.3 |
-| comparator_offset | tt_sample_2 | 0.3 |
-| comparator_offset | tt_sample_3 | 0.3 |
-| comparator_offset | tt_sample_4 | 0.3 |
+| comparator_offset | tt_sample_2 | 0.2 |
+| comparator_offset | tt_sample_3 | 0.2 |
+| comparator_offset | tt_sample_4 | 0.2 |
 | comparator_offset | tt_sample_5 | 0.3 |
-| comparator_offset | tt_sample_6 | 0.3 |
+| comparator_offset | tt_sample_6 | 0.2 |
 | comparator_offset | tt_sample_7 | 0.3 |
 | comparator_offset | tt_sample_8 | 0.3 |
-| comparator_offset | tt_sample_9 | 0.3 |
+| comparator_offset | tt_sample_9 | 0.2 |
 | comparator_offset | tt_sample_10 | 0.3 |
 | comparator_offset | tt_sample_11 | 0.3 |
-| comparator_offset | tt_sample_12 | 0.3 |
+| comparator_offset | tt_sample_12 | 0.2 |
 | comparator_offset | tt_sample_13 | 0.3 |
 | comparator_offset | tt_sample_14 | 0.3 |
 | comparator_offset | tt_sample_15 | 0.3 |
-| comparator_offset | tt_sample_16 | 0.3 |
-| comparator_offset | tt_sample_17 | 0.3 |
+| comparator_offset | tt_sample_16 | 0.2 |
+| comparator_offset | tt_sample_17 | 0.2 |
 | comparator_offset | tt_sample_18 | 0.3 |
-| comparator_offset | tt_sample_19 | 0.3 |
+| comparator_offset | tt_sample_19 | 0.2 |
 | comparator_offset | tt_sample_20 | 0.3 |
-| convert | ff_cold | 18.9 |
-| convert | ss_cold | 18.0 |
-| convert | ss_hot | 16.1 |
-| convert | tt | 17.0 |
-| ctrl_cosim | ff_cold | 0.2 |
-| ctrl_cosim | ss_cold | 0.2 |
-| ctrl_cosim | ss_hot | 0.2 |
-| ctrl_cosim | tt | 0.2 |
-| generate | ff_cold | 10.8 |
-| generate | ss_cold | 10.3 |
-| generate | ss_hot | 8.8 |
-| generate | tt | 10.3 |
+| convert | ff_cold | 17.8 |
+| convert | ss_cold | 16.7 |
+| convert | ss_hot | 15.0 |
+| convert | tt | 16.1 |
+| ctrl_cosim | ff_cold | 0.1 |
+| ctrl_cosim | ss_cold | 0.1 |
+| ctrl_cosim | ss_hot | 0.1 |
+| ctrl_cosim | tt | 0.1 |
+| generate | ff_cold | 10.7 |
+| generate | ss_cold | 10.6 |
+| generate | ss_hot | 8.7 |
+| generate | tt | 9.1 |
 | logic | tt | 0.0 |
-| ota_loop | ff_cold | 0.5 |
-| ota_loop | ss_cold | 0.4 |
-| ota_loop | ss_hot | 0.3 |
-| ota_loop | tt | 0.4 |
-| stage | ff_cold | 5.5 |
-| stage | ss_cold | 5.0 |
-| stage | ss_hot | 4.2 |
-| stage | tt | 4.4 |
-| stage | tt_sample_1 | 3.1 |
-| stage | tt_sample_2 | 3.1 |
-| stage | tt_sample_3 | 2.9 |
-| stage | tt_sample_4 | 3.2 |
-| stage | tt_sample_5 | 3.1 |
-| stage | tt_sample_6 | 3.2 |
-| stage | tt_sample_7 | 3.0 |
-| stage | tt_sample_8 | 2.9 |
-| stage | tt_sample_9 | 3.1 |
-| stage | tt_sample_10 | 3.0 |
+| model | ff_cold | 4.9 |
+| model | ss_cold | 4.5 |
+| model | ss_hot | 4.7 |
+| model | tt | 4.8 |
+| ota_loop | ff_cold | 0.4 |
+| ota_loop | ss_cold | 0.3 |
+| ota_loop | ss_hot | 0.2 |
+| ota_loop | tt | 0.2 |
+| stage | tt_sample_1 | 2.7 |
+| stage | tt_sample_2 | 2.8 |
+| stage | tt_sample_3 | 2.7 |
+| stage | tt_sample_4 | 3.0 |
+| stage | tt_sample_5 | 2.9 |
+| stage | tt_sample_6 | 3.0 |
+| stage | tt_sample_7 | 2.6 |
+| stage | tt_sample_8 | 2.6 |
+| stage | tt_sample_9 | 2.5 |
+| stage | tt_sample_10 | 2.5 |
 | startup | ff_cold | 0.0 |
 | startup | ss_cold | 0.0 |
 | startup | ss_hot | 0.0 |
@@ -153,6 +170,10 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 9
 | switch | ss_cold | 0.1 |
 | switch | ss_hot | 0.1 |
 | switch | tt | 0.1 |
-| all benches | sum | 179.0 |
+| model under fault ladder_segment_long | ff_cold | 6.0 |
+| model under fault ladder_segment_long | ss_cold | 5.8 |
+| model under fault ladder_segment_long | ss_hot | 5.3 |
+| model under fault ladder_segment_long | tt | 5.7 |
+| all benches | sum | 189.8 |
 
-The sum, 179 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The convert and stage benches search once at trim code 32 (convert simulates 11.25 us a corner, a mismatch sample 1.9 us), and generate mode runs with a charge tolerance of 0.1 pC (loop notes, trim search from one code; the deck's comment). The same benches added up to 174.0 core-minutes in the run of 6e881a5 and to 196.7 in one of 994e3c0 an hour later, where every run took 6 to 27 % longer: the machine's speed alone moves the sum by that much, so the margin under 200 is thin. The sum was 217 and 232 core-minutes in the clean-clone runs of commits c98c66c and 2cdd025, and 480 in that of commit 8e13f92, on Magic's full netlists.
+The sum, 189.8 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The model bench takes 4.5 to 4.9 minutes a corner, of which its stage simulation takes about three quarters, and 5.3 to 6.0 minutes under the ladder fault, whose widened zones escape and take longer to give 2^20 bits. The stage bench no longer runs at the four corners, since its settling and calibration rows moved to the model bench. The same benches without the model added up to 174 to 197 core-minutes in the earlier clean-clone runs of 6e881a5, 994e3c0 and 9585afd, and the machine's speed alone moves the sum by about 13 %, so the margin under 200 is thin.

@@ -15,6 +15,7 @@ The model bench (benches/model.tcl) takes every parameter from block simulations
 - benches/model_comparator.sp finds the trip points of one stage's two comparators on the real ladder, with all four comparators on its taps.
 - benches/model_noise.sp estimates the noise with .noise, because ngspice's devices are silent in transient: the charge that the capacitors keep when the top plates open (sampled kT/C, referred to the input) and the noise that the next stage keeps from the amplify phase (at the output). The model's n has the rms sqrt(amplify^2 + (G sampled)^2).
 - The trim code is the one that the transistor benches would load: Cf/Cs = Vref G / VD - 1 on its straight line through codes 16 and 32, rounded to the code nearest Cf = Cs.
+- The comparator offset patterns of design review E1 take three times the comparator_offset row's sigma, 12.29 mV from the clean-clone CI run of 6e881a5, typed into benches/model.tcl. This one figure does not come from the bench's own simulation, because twenty mismatch samples of the comparator would cost about 6 core-minutes a run. It must be typed again whenever the comparator changes.
 
 ## Random stream runs compiled by Verilator
 - Seen: one 2^20-bit stream run (2^21 cycles of controller and model) took 3.4 minutes in Icarus. The model bench needs three a corner, and runs again under its fault, so about 80 core-minutes of the CI budget of 200 would go to Icarus alone.
@@ -26,5 +27,9 @@ The model bench (benches/model.tcl) takes every parameter from block simulations
 - A queue of reals in an automatic task crashed vvp at start-up, as the controller's queue did (controller notes); the input list is a fixed array.
 - Associative arrays and function output arguments are refused, so the parameters come as plusargs, `+name=value`, each one required.
 
-## Narrowed zones and the escape detector
-With each stage's middle zone narrowed (both comparators 3 sigma toward zero), two successive decisions of the same sign happen inside the map's invariant interval: at +-88 mV thresholds a residue of 0.1 V gives +1, then -0.3 V and -0.1 V give -1 twice. The controller takes that for an escape, reseeds and discards, so the narrowing pattern takes several times more cycles for its 2^20 bits. The stream run bounds the cycles at 64 a bit, and the bench log gives each run's cycles and escapes.
+## Ladder fault and the stream
+- The planted fault (tests/faults/ladder_segment_long.patch) draws the ladder segment below the upper tap 55 um long where the others are 30 um. Each comparator's trip point then moves out by 35 to 36 mV, and the stream with the simulated offsets misses its bias row at every corner (0.0031 to 0.0064, in the clean-clone CI run of 8fcec6a), while the transistor rows, which RSD protects, do not move.
+- A first fault, the upper tap one segment too high, moved the trip points by about 130 mV, not 62.5 mV, because the threshold pair's common mode then sat 31 mV above the signal's and the pair gained weight (comparator common-mode sensitivity). Stage A's fits then saw no decision of +-1 and the model bench stopped without figures, which catches nothing. A 60 um segment moved them by 46 mV, and at ff_cold the widened pattern escaped so often that 2^20 bits took more than 64 cycles a bit, so that bench stopped too.
+
+## Zone width and the escape detector
+With each stage's middle zone narrowed (both comparators 3 sigma toward zero), two successive decisions of the same sign happen inside the map's invariant interval: at +-88 mV thresholds a residue of 0.1 V gives +1, then -0.3 V and -0.1 V give -1 twice. A zone wider than +-Vref/3 does the same from the other side, since a residue just inside it doubles past the threshold and decides +1 twice. The controller takes either for an escape, reseeds and discards, so such a stream takes more cycles for its 2^20 bits: 4.3 to 18.4 million narrowed, and 2.7 million for the widened zones at ff_cold (+-170 mV), against 2.1 million without escapes (CI run of 8fcec6a). The stream run bounds the cycles at 64 a bit, and the bench log gives each run's cycles and escapes.

@@ -2,11 +2,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/troca_ctrl_cosim.vvp
 LOGIC_TB := build/troca_ctrl_tb.vvp
+LOGIC_BENCH := build/troca_logic_tb.vvp
 MODEL_SOURCES := rtl/troca_ctrl.sv model/troca_model.sv tb/troca_model_run.sv
 MODEL := build/model/troca_model_run
 MODEL_VVP := build/troca_model_run.vvp
 
-.PHONY: all cosim convert crossings dac-timing escape-check layout logic-test model model-test plots reduced signoff test clean
+.PHONY: all cal-bridge-delay calibration-run cosim convert crossings dac-timing escape-check layout logic logic-test model model-test plots reduced signoff startup-ramp test clean
 
 all: cosim model
 
@@ -21,8 +22,20 @@ $(LOGIC_TB): rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s troca_ctrl_tb -o $@ rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv
 
-logic-test: $(LOGIC_TB)
+$(LOGIC_BENCH): rtl/troca_ctrl.sv model/troca_model.sv tb/troca_logic_tb.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s troca_logic_tb -o $@ rtl/troca_ctrl.sv model/troca_model.sv tb/troca_logic_tb.sv
+
+# The unit testbench stops on a failed check. The bench around the model prints its
+# failures for the logic_bench and logic_reset rows and ends normally, so logic-test
+# reads its figures.
+logic: $(LOGIC_TB) $(LOGIC_BENCH)
 	vvp -n $(LOGIC_TB)
+	vvp -n $(LOGIC_BENCH) $$(cat tests/cases/logic/model.args)
+
+logic-test: $(LOGIC_TB) $(LOGIC_BENCH)
+	@$(MAKE) -s logic > build/logic.log; status=$$?; tail -n 12 build/logic.log; test $$status -eq 0
+	@grep -qx "failures = 0" build/logic.log && grep -qx "unknown_outputs = 0" build/logic.log
 
 # REAL-NUMBER MODEL AROUND THE CONTROLLER
 # A random-stream run of 2^21 cycles takes about 3.4 minutes in Icarus and 3 s compiled
@@ -40,6 +53,7 @@ $(MODEL_VVP): $(MODEL_SOURCES)
 	iverilog -g2012 -Wall -s troca_model_run -o $@ $(MODEL_SOURCES)
 
 model-test: model
+	tclsh tests/calibration_search_test.tcl
 	tclsh tests/estimators_test.tcl
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/model_images_test.tcl
@@ -102,6 +116,18 @@ crossings: cosim reduced
 dac-timing: reduced
 	tclsh scripts/dac_timing.tcl
 
+# START-UP CALIBRATION ON TRANSISTORS, OUTSIDE CI
+# Each target runs its own part and rewrites doc/calibration_runs.md from every part
+# run so far. The convert bench that calibration-run compares against needs the model.
+cal-bridge-delay: cosim reduced
+	tclsh scripts/calibration_runs.tcl bridge-delay
+
+startup-ramp: cosim reduced
+	tclsh scripts/calibration_runs.tcl startup-ramp
+
+calibration-run: cosim model reduced
+	tclsh scripts/calibration_runs.tcl calibration
+
 # SIGN-OFF
 signoff: cosim model layout reduced
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
@@ -109,4 +135,4 @@ signoff: cosim model layout reduced
 test: logic-test model-test signoff
 
 clean:
-	rm -rf $(COSIM) $(LOGIC_TB) $(MODEL_VVP) build/model build/signoff build/escape build/convert
+	rm -rf $(COSIM) $(LOGIC_TB) $(LOGIC_BENCH) $(MODEL_VVP) build/model build/signoff build/escape build/convert

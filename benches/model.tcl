@@ -63,6 +63,7 @@ proc trim_code {stage} {
     }
     set slope [expr {($ratio(high) - $ratio(low)) / ($::code_high - $::code_low)}]
     set found [expr {$::code_high + (1.0 - $ratio(high)) / $slope}]
+    puts "trim_null_$stage = [format %.2f $found]"
     return [expr {max(0, min(63, round($found)))}]
 }
 set trim_a [trim_code a]
@@ -89,6 +90,47 @@ proc thresholds {pattern} {
     lassign [dict get $::patterns $pattern] hi lo seed
     return [list +threshold_hi_a=$hi +threshold_lo_a=$lo +threshold_hi_b=$hi +threshold_lo_b=$lo +seed=$seed]
 }
+
+# START-UP CALIBRATION
+# The controller's own search on the model's residues, from reset release, with the
+# simulated comparator offsets, at 100 fixed noise seeds so that the figure shows how
+# often a start-up ends away from the code above. The rows take the longest run and the
+# largest distance from that code, and trim_search_far counts the stage calibrations
+# of the 200 that end more than one code away.
+set cal_cycles 0
+set difference 0
+set far 0
+foreach stage {a b} { set found_codes($stage) {} }
+for {set seed 1} {$seed <= 100} {incr seed} {
+    set file $folder/calibration.txt
+    file delete $file
+    deck::run_model [list +job=calibrate +out=$file {*}$parameters \
+        {*}[lrange [thresholds nominal] 0 end-1] +seed=$seed]
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp {cal_cycles (\d+)} $text -> cycles]
+        || ![regexp {trim_a (\d+)} $text -> found(a)] || ![regexp {trim_b (\d+)} $text -> found(b)]} {
+        error "no calibration result at seed $seed in $file"
+    }
+    set cal_cycles [expr {max($cal_cycles, $cycles)}]
+    foreach stage {a b} {
+        lappend found_codes($stage) $found($stage)
+        set distance [expr {abs($found($stage) - [set trim_$stage])}]
+        set difference [expr {max($difference, $distance)}]
+        if {$distance > 1} { incr far }
+    }
+}
+foreach stage {a b} {
+    set counts {}
+    foreach code [lsort -integer -unique $found_codes($stage)] {
+        lappend counts "$code ([llength [lsearch -all $found_codes($stage) $code]])"
+    }
+    puts "calibration of stage $stage over 100 seeds: codes [join $counts {, }] against [set trim_$stage]"
+}
+puts "cal_cycles = $cal_cycles"
+puts "trim_code_difference = $difference"
+puts "trim_search_far = $far"
 
 # RANDOM STREAM
 # 2^20 decimated bits in each pattern; the rows take the worse of the two mismatch

@@ -12,7 +12,9 @@ come from a second reading of the plan and the specification. D1 to D5 were
 found in simulation after the plan was fixed. D1 to D4 change the
 architecture's detail, and D5 is a measured case that is left as it is. E1
 came from a later reading of the comparator's measured offset against the
-random stream.
+random stream. F1 to F3 come from a review of the start-up calibration's
+sequence before it was written, by a reviewer who had no part in it, with
+small model runs of the planned search.
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +46,10 @@ random stream.
        the following amplify phase.
      - convert at ss_cold and ff_cold (dc_error); cal_residue deck at code 22
        (own row cal_residue, near +5 mV); model bench cal_check_mv, with
-       cal_pol changed in stage B's sampling phase (finding D1). The
-       make-target run of one calibration bit with 1 ps and 3 ns bridge delays
-       and the logic-bench check of the cal spans come with the calibration
-       controller (signoff/pending: calibration, logic-bench).
+       cal_pol changed in stage B's sampling phase (finding D1); logic bench
+       (row logic_bench), the span and edge of every cal_a and cal_b pulse;
+       `make cal-bridge-delay`, one calibration bit on transistors with
+       bridge delays of 1 ps and 3 ns (Calibration runs on transistors).
    * - R3
      - Stage A's comparators could not watch the stage's selected input, so
        a +0.3 V input converted to 255.
@@ -82,9 +84,10 @@ random stream.
      - serious
      - The controller waits 128 cycles after reset release before its first
        calibration sample. Start-up time counts from the supply's 90 % point.
-     - startup bench (bias_startup) for the bias. The ramp run through stage
-       A's first two trim bits comes with the calibration controller
-       (signoff/pending: calibration).
+     - startup bench (bias_startup) for the bias; logic bench, no
+       calibration sample before cycle 128; `make startup-ramp`, 10 us and
+       1 ms supply ramps at ss_cold through stage A's first two trim bits
+       (Calibration runs on transistors).
    * - R7
      - Summing-node to output coupling adds to Cf unseen by both the trim
        criterion and the calibration.
@@ -100,8 +103,10 @@ random stream.
      - serious
      - After six bits the search measures c and c + 1 and keeps the one
        nearer m = 0.
-     - the model's sweep of m across one step and the trim_search row
-       (signoff/pending: model).
+     - tests/calibration_search_test.tcl, the null swept across one trim
+       step in tenths at 40 seeds with the model's noise, every search within
+       one code of the nearest; model bench trim_search at every corner (see
+       F3).
    * - M1
      - Switch resistance at ss_cold was missing from the phase-margin budget.
      - minor
@@ -229,3 +234,45 @@ random stream.
        of the widening and narrowing patterns, both in the log; own rows
        rng_bias_nominal and rng_autocorrelation_nominal with the simulated
        systematic offsets alone.
+   * - F1
+     - The planned last step kept whichever of c and c + 1 had the smaller
+       single measurement. With the model's noise (d about half a trim step
+       rms) a wrong bit-0 decision was then often left standing: null 30.7,
+       seed 39, d(29) = +10 and d(30) = -1, then +15 when measured again,
+       and 29 was kept against the nearest 31. Over 40 seeds of the R8 sweep
+       4 of 800 searches ended two codes off.
+     - serious
+     - The code is c + 1 when d(c) + d(c + 1) > 0, the signed sum, which
+       places the null against c + 1/2 whatever the two signs.
+     - tests/calibration_search_test.tcl (R8 sweep, 40 seeds, 800 searches,
+       none two codes off); the logic fault that drops the rounding, caught
+       by logic_bench.
+   * - F2
+     - The plan measured again only the neighbour that bit 0 had not
+       measured and threw its earlier measurement away, though the last kept
+       trial had measured c and the last dropped trial c + 1.
+     - minor
+     - The search keeps the differences of its last kept and last dropped
+       trials, measures c and then c + 1 again in pairs 6 and 7, and sums
+       both measurements of each. The second window of each pair starts
+       after seven cycles, since its trim does not change, so cal_done comes
+       at cycle 368 and not 352.
+     - logic bench: the codes of all eight pairs of both stages, the spans of
+       cal_a and cal_b, cal_pol and the trims in every window, cal_done at
+       cycle 368; model bench calibration_cycles at every corner.
+   * - F3
+     - At tt the model puts stage B's residue null at code 31.94, while G and
+       VD at 10 MHz put it at 32.51, so the benches load 33 (cal_check
+       0.30 mV for B). With the search's noise B then ends at 31, two codes
+       from the formula, in 11 of 100 seeds with the planned rule.
+     - serious
+     - F1 and F2 bring the final choice's noise to about a quarter of a
+       step, but 26 of 400 seeds still end at 31 (6.5 %). Halving the noise
+       again needs four times the windows, which 400 cycles cannot hold. The
+       gap is the stage's settling at 10 MHz, which the residue near its null
+       does not see, and it stays with settling_error and cal_check
+       (signoff/pending).
+     - model bench trim_search at every corner over 100 fixed seeds, with
+       trim_search_far counting the stage calibrations that end more than one
+       code from the formula.
+

@@ -211,10 +211,17 @@ module troca_ctrl_tb;
     check(!sel_in && !code_valid && !rnd_valid && !escape && !cal_a, "flags during reset");
     check(code == 9'd256, "code reset value");
     last_code = 256;
-    rst_n = 1'b1;
+
+    // The trim load at release forestalls the start-up calibration, as in the
+    // transistor benches, so the sequencer runs on its own from the first edge.
+    trim_in   = {6'd32, 6'd32};
+    trim_load = 1'b1;
+    rst_n     = 1'b1;
 
     // Convert mode
     convert_frame(1, 1, 1, 1, 1, 1, 1, 1);
+    trim_load = 1'b0;
+    trim_in   = '0;
     convert_frame(-1, -1, -1, -1, -1, -1, -1, -1);
     convert_frame(0, 0, 0, 0, 0, 0, 0, 0);
     convert_frame(1, -1, 1, -1, 1, -1, 1, -1);
@@ -225,7 +232,7 @@ module troca_ctrl_tb;
     for (int f = 0; f < 20; f++)
       convert_frame(random_decision(), random_decision(), random_decision(), random_decision(),
                     random_decision(), random_decision(), random_decision(), random_decision());
-    check(!cal_done, "cal_done set without trim_load");
+    check(cal_done && trim_a == 6'd32 && trim_b == 6'd32, "cal_done or trims after the load at release");
 
     // Entering generate mode halfway through a frame gives no code
     for (int k = 0; k < 4; k++) step(1, 1);
@@ -298,7 +305,7 @@ module troca_ctrl_tb;
     #1 check(trim_a == 6'd32 && trim_b == 6'd32 && !cal_done && !sel_in, "asynchronous reset");
 
     $display("unit_failures = %0d", failed);
-    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unit_unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "troca_ctrl_tb failed");
     $finish;

@@ -6,7 +6,7 @@ module troca_model_run;
 
   // DUT
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        mode = 1'b0;
   logic        trim_load = 1'b0;
   logic [11:0] trim_in = '0;
@@ -39,7 +39,7 @@ module troca_model_run;
   endtask
 
   task automatic read_arguments();
-    if (!$value$plusargs("job=%s", job)) argument_error("no +job=generate|convert|sine");
+    if (!$value$plusargs("job=%s", job)) argument_error("no +job=generate|convert|sine|calibrate");
     if (!$value$plusargs("out=%s", output_file)) argument_error("no +out=FILE");
     void'($value$plusargs("trim_a=%d", trim_code_a));
     void'($value$plusargs("trim_b=%d", trim_code_b));
@@ -54,9 +54,12 @@ module troca_model_run;
 
   // START-UP
   // Reset, then both trim codes through trim_load, as the transistor benches load them.
+  // Reset falls after time 0 so that every flop sees its edge, the falling-edge ones too.
   task automatic start();
+    #1 rst_n = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
+    if (job == "calibrate") return;
     @(negedge clk);
     trim_in   = {6'(trim_code_b), 6'(trim_code_a)};
     trim_load = 1'b1;
@@ -149,6 +152,24 @@ module troca_model_run;
     $display("generate: %0d bits in %0d cycles, %0d escapes", bits, cycles, escapes);
   endtask
 
+  // The start-up calibration from reset release, counted in rising edges up to the one
+  // that raises cal_done.
+  task automatic calibrate();
+    int file, cycles;
+    cycles = 0;
+    while (!cal_done) begin
+      @(posedge clk);
+      cycles++;
+      #1;
+      if (cycles > 1000) argument_error("no cal_done after 1000 cycles");
+    end
+    file = $fopen(output_file, "w");
+    $fdisplay(file, "cal_cycles %0d", cycles);
+    $fdisplay(file, "trim_a %0d", trim_a);
+    $fdisplay(file, "trim_b %0d", trim_b);
+    $fclose(file);
+  endtask
+
   initial begin
     read_arguments();
     model.load_parameters();
@@ -157,6 +178,7 @@ module troca_model_run;
     if (job == "generate") generate_bits();
     else if (job == "convert") convert_inputs();
     else if (job == "sine") convert_sine();
+    else if (job == "calibrate") calibrate();
     else argument_error({"unknown job ", job});
     $finish;
   end

@@ -14,9 +14,10 @@ set failed 0
 # Each job runs in the Icarus image and in the Verilator image, and the two outputs
 # must be the same to the byte, so the benches may take either.
 set jobs {
-    generate {+job=generate +bits=16384}
-    convert  {+job=convert +inputs=INPUTS}
-    sine     {+job=sine +samples=256 +bin=67}
+    generate  {+job=generate +bits=16384}
+    convert   {+job=convert +inputs=INPUTS}
+    sine      {+job=sine +samples=256 +bin=67}
+    calibrate {+job=calibrate}
 }
 foreach {job arguments} $jobs {
     set arguments [string map [list INPUTS $cases/inputs.txt] $arguments]

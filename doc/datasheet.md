@@ -24,7 +24,27 @@ In convert mode a frame is 10 clock cycles. Stage A samples the input in the sec
 
 In generate mode stage A takes one seed sample from the input, and the loop then runs closed. Each stage decides once a cycle, and each decision gives the raw bit hi XOR lo. An output bit is the parity of four raw bits 8 positions apart. After every seed the first 16 raw bits are dropped and rnd_valid stays low until the parity logic holds only later bits. Two successive equal non-zero decisions mean the residue has left the map's invariant interval; the controller then reseeds stage A with one sample in the calibration arrangement and pulses escape.
 
-Until the start-up calibration is built, the trim codes are loaded through trim_load. The benches compute them from each run's measured gain G and DAC step VD at two codes, since VD/G = Vref Cs/(Cs + Cf) whatever the OTA's gain, and load the code nearest Cf = Cs.
+## Start-up calibration
+
+After reset release the controller trims both stages on its own and raises cal_done. It waits 128 cycles for the bias and the common-mode loops, then measures stage A and then stage B in eight pairs of windows each. A pair takes one charge-redistribution sample of the stage (cal_a or cal_b for one cycle, with the DAC forced to zero in the following amplify phase) in each arrangement (cal_pol low, then high) at one trim code, and the loop converts each residue over twelve RSD passes. The difference of the two conversions, about 2^13 (Cs/Cf - 1), sets one trim bit, MSB first, and the last two pairs measure the search's code c and c + 1 again to round to the nearer one.
+
+| Cycles after reset release | Activity |
+|---|---|
+| 0 to 127 | wait; the sequencer runs with the reset trims (32, 32), and codes are given |
+| 128 to 247 | stage A: pairs of windows of 7 and 8 cycles |
+| 248 to 367 | stage B, with stage A at its found code |
+| 368 | trim_a and trim_b final, cal_done high; the first frame or seed follows in cycle 369 |
+
+| Signal | During the calibration (cycles 128 to 367) |
+|---|---|
+| cal_a | high for one cycle from a rising edge, once a window of stage A |
+| cal_b | high for one cycle from a falling edge, once a window of stage B |
+| cal_pol | low in the first window of a pair and high in the second, low outside the calibration |
+| trim_a, trim_b | the code under test in the stage being measured |
+| sel_in, code_valid, escape | low; mode is ignored until cal_done |
+| rnd_valid | low until cal_done, in either mode |
+
+trim_load writes both codes from trim_in and raises cal_done at once, which ends or forestalls the calibration. The transistor benches load in this way the code that they compute from each run's measured gain G and DAC step VD at two codes, since VD/G = Vref Cs/(Cs + Cf) whatever the OTA's gain, and the code nearest Cf = Cs. A reset starts again with the wait. The calibration notes give the window timing (One pair of windows) and the search step by step (The search).
 
 ## Drawn blocks
 

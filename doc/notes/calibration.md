@@ -1,0 +1,57 @@
+# Calibration notes
+
+## The sequence
+The controller trims each stage's feedback capacitor at start-up so that m = Cs/Cf - 1 is nearest zero. A charge-redistribution sample leaves m Vref plus the stage's offset at its output, the loop converts that residue over twelve RSD passes, and the same sample in the swapped arrangement gives -m Vref plus the same offset. The difference of the two conversions is about 2^13 m, or 8.3 to 8.9 counts a trim step in the model at the four corners, and its sign sets one trim bit, MSB first. The search then rounds, as the transistor benches do (design review R8).
+
+Cycle n is the clock period that starts at the n-th rising edge after reset release, counting from 0. A falling edge is written n + 0.5.
+
+| cycles | what runs |
+|---|---|
+| 0 to 127 | wait for the bias and the CMFB (design review R6); the sequencer runs in the selected mode with the reset trims (32, 32) |
+| 128 to 247 | stage A, eight pairs of windows |
+| 248 to 367 | stage B, eight pairs of windows |
+| 368 | both trims loaded, cal_done high from the edge that starts cycle 368 |
+
+From cycle 128 until cal_done the calibration owns the loop. sel_in, code_valid, rnd_valid and escape stay low, and the frame counter and the generate state are held at their reset values, so the first frame or seed comes in the cycle after cal_done rises. rnd_valid is only asserted once cal_done is high, so no random bit leaves the controller from an untrimmed loop. Codes are given during the wait, with the reset trims. A trim_load writes both codes and raises cal_done at once, which ends or forestalls the calibration, and the transistor benches use it so. A reset at any time starts again with the wait.
+
+## One pair of windows
+A pair measures one code t in arrangement 0 (cal_pol low) and then in arrangement 1. The first window starts at edge W and the second at W + 7, because the trim does not change within the pair. The next pair starts at W + 15, once the second window's last decision has been read.
+
+| edge | stage A | stage B |
+|---|---|---|
+| W | trim_a = t, cal_pol set, cal_a rises | trim_b = t, cal_pol set |
+| W + 0.5 | A's latch takes cal, cal_pol and trim, A samples the references | cal_b rises |
+| W + 1 | cal_a falls, A amplifies with D forced to 0 | B's latch takes cal, cal_pol and trim, B samples the references |
+| W + 1.5 | B decides D1 on A's residue | cal_b falls, B amplifies with D forced to 0 |
+| W + 2 | A decides D2 | A decides D1 on B's residue |
+| W + 7 | A decides D12 | |
+| W + 7.5 | | B decides D12 |
+| W + 8 | value v = sum of D_i 2^(12 - i) complete | the same |
+
+The controller reads A's decision at the falling edge after it and B's at the rising edge after it, as in conversion, so the decisions of a window are all read by edge W + 8. v spans -4095 to 4095. When the second window's cal pulse comes at W + 7, the first window's D12 is decided at that edge (A) or half a cycle later on the comparators' own inputs (B), before the stage samples the references.
+
+cal_a changes on rising edges and cal_b on falling edges, each high for exactly one cycle, so each stage's latch sees cal in exactly one of its amplify phases (design review R2). cal_pol and the trim of the stage under calibration change only at the start of a window, at least half a cycle before the latch that takes them closes. The other stage's trim does not change during the stage's calibration. A's trim is its found code while B is calibrated, and B's stays at 32 while A is calibrated. cal_pol is low outside the calibration, so a generate-mode reseed takes arrangement 0.
+
+## The search
+Arrangement 0 gives +m Vref and arrangement 1 gives -m Vref, and the code adds to Cf, so m falls as the code rises. With d(t) = v0 - v1 at code t:
+
+1. c = 0. For bit b = 5 down to 0: t = c + 2^b, measure d(t) in pair 5 - b, and keep the bit (c = t) if d(t) > 0.
+2. The last kept trial measured c and the last dropped one measured c + 1. Pair 6 measures c again and pair 7 measures c + 1 again (63 again when c is 63).
+3. Each of c and c + 1 takes the sum of its two measurements. When no bit was kept, c is 0 and its one measurement counts twice. The code is c + 1 when the two sums add up to more than zero, which puts the null above c + 1/2, and c otherwise. c = 63 is kept.
+
+Eight pairs of 15 cycles take 120 cycles a stage, and cal_done rises at the edge that starts cycle 368. The model run counts 369 rising edges from reset release to that edge, against 400.
+
+## Noise of one measurement
+The model adds 325 uV rms at tt to every amplification (sampled kT/C through the gain and the amplify phase, from .noise). Referred to the residue over twelve passes this is about 376 uV, or 3.1 counts rms on v and 4.4 counts on d, about half a trim step. The plan had taken the calibration's noise as a third of a step. A decision on one pair is then wrong about one time in ten where the null lies within half a step of the trial, and an MSB-first search has no redundancy to undo it. Rounding with two measurements of each neighbour gives about a quarter of a step rms on the final choice.
+
+## Failures and fixes
+- The first draft rounded on the magnitudes of single measurements, measuring again only the neighbour that bit 0 had not measured. Over 100 seeds of the sweep below it ended two codes from the nearest code in 16 of 2000 searches (null 30.5 to 30.9, always 29 against 31). The cause was a wrong bit-0 decision followed by a fresh measurement noisier than the margin.
+- Summing the new measurement with the earlier one took this to 0 of 2000, and 1 of 3480 over nulls from -0.4 to 63.6 at 10 seeds. The review of the sequence found the same case in the planned rule (null 30.7, seed 39: d(29) = +10, d(30) = -1 and then +15, and 29 kept) and showed that a compare of magnitudes is the wrong rule wherever both neighbours read the same sign. The signed sum of both neighbours, each measured twice, gives 0 of 2000 and 0 of 3480 on the same sweeps. The design review rows F1 and F2 keep these.
+
+## The search against the trim code from G and VD
+At tt the model bench's stage simulation puts stage B's residue null at code 31.94 while G and VD at 10 MHz put it at 32.51, so the benches load 33 and the search finds 32 (cal_check 0.30 mV for B at tt). The gap of 0.57 step comes from the stage's settling at 10 MHz, which the calibration residue, near zero at the null, does not see. The search's own noise of a quarter of a step then ends B at 31 in some start-ups, two codes from the formula. Over 400 seeds at the tt parameters of the model bench B ended at 31 in 26 runs (6.5 %), at 32 in 366 and at 33 in 8. The other three corners gave no search two codes away in 100 seeds. See design review F3 for the attempts and what is left.
+
+## What covers it
+- The model bench runs the calibration at every corner at 100 fixed seeds and prints cal_cycles, the codes found and trim_code_difference, the found codes against the codes computed from G and VD (rows calibration_cycles and trim_search), and trim_search_far, the count of stage calibrations that end more than one code away.
+- tests/calibration_search_test.tcl sweeps the null across one trim step in tenths at 40 seeds with the model's noise, and requires every search within one code of the nearest (design review R8).
+- tb/troca_logic_tb.sv checks the sequence around the model (row logic_bench) and a reset in the middle of it (row logic_reset).

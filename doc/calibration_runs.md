@@ -42,8 +42,146 @@ The runs cover one bit of stage A at one corner. The delay is the bridge's alone
 
 ## Supply ramps at ss_cold
 
-Not run yet (`make startup-ramp`).
+Runs on 2026-12-21 from commit 0c3e8cf. The controller's RTL was as committed.
+
+Each run takes stage A through windows A0 to A3 at ss_cold, so that the code read at cycle 158 holds the two bits decided (bits 5 and 4). Reset is released when the supply reaches 90 % of its final value. The references, the common mode and the clock's swing follow the supply in proportion, as if they came up with it.
+
+The 10 us ramp is simulated whole, with bias, loop and controller from a supply of 0 V. The loop cannot be simulated through 1 ms (it takes more than a minute of CPU a microsecond), so that case is split in two. The bias block alone (with the start-up bench's OTA-like loads) runs through the whole 1 ms ramp. The loop and controller then start 150 ns before the 90 % point with the supply still ramping at 1.62 V/ms, the bias core's nodes (vn, vp, kick) set to the bias-alone run's values at that instant, and every other node from the operating point at that supply. The loop is not simulated during the first 900 us of the ramp. Its switched common-mode feedback, comparator latches and clock generator start from their operating point rather than from their state after 900 us of clocking on a rising supply. The run at a settled supply gives the bits and d to compare against.
+
+| Run | Conditions | Wall time (min) |
+|---|---|---|
+| ramp_bias | bias alone, supply ramp from 0 to 1.62 V in 1 ms | 0 |
+| ramp_10us | bias, loop and controller, ramp from 0 to 1.62 V in 10 us, to cycle 158 | 33 |
+| ramp_1ms | loop and controller from 150 ns before the 1 ms ramp's 90 % point, to cycle 158 | 27 |
+| ramp_settled | bias, loop and controller at a settled 1.62 V, to cycle 158 | 24 |
+
+The bias alone reaches 5 uA in both outputs at a supply of 1.393 V, 40.1 us before the 90 % point.
+
+| Point of the 1 ms ramp | Supply (V) | ibias_a (uA) | ibias_b (uA) |
+|---|---|---|---|
+| 50 % | 0.810 | 0.000 | 0.000 |
+| 90 % | 1.458 | 6.486 | 6.486 |
+| 100 % | 1.620 | 7.319 | 7.319 |
+| 104 % | 1.620 | 7.319 | 7.319 |
+
+10 us ramp (reset released at 9.05 us with the supply at 1.458 V and the bias core's vn at 0.701 V):
+
+| Window | Cycle | Code | cal_pol | D1 to D12 | v | Residue (mV) | Output common mode (mV) |
+|---|---|---|---|---|---|---|---|
+| A0 | 128 | 32 | 0 | 0 0 0 0 0 0 0 -1 +1 0 -1 0 | -10 | -1.06 | -0.77 |
+| A1 | 135 | 32 | 1 | 0 0 0 0 0 0 0 +1 -1 +1 -1 0 | 10 | 1.02 | -0.67 |
+| A2 | 143 | 16 | 0 | 0 0 0 0 0 +1 0 0 -1 +1 -1 +1 | 59 | 7.53 | -0.80 |
+| A3 | 150 | 16 | 1 | 0 0 0 0 0 -1 0 0 0 0 0 0 | -64 | -7.78 | -0.76 |
+
+1 ms ramp, from its 90 % point (reset released at 0.15 us with the supply at 1.458 V and the bias core's vn at 0.701 V):
+
+| Window | Cycle | Code | cal_pol | D1 to D12 | v | Residue (mV) | Output common mode (mV) |
+|---|---|---|---|---|---|---|---|
+| A0 | 128 | 32 | 0 | 0 0 0 0 -1 0 0 0 -1 -1 0 -1 | -141 | -4.97 | -11.77 |
+| A1 | 135 | 32 | 1 | 0 0 0 0 0 0 +1 0 0 0 -1 0 | 30 | 1.53 | -9.13 |
+| A2 | 143 | 16 | 0 | 0 0 0 0 0 0 0 0 +1 0 -1 0 | 6 | 5.44 | -7.80 |
+| A3 | 150 | 16 | 1 | 0 0 0 0 0 0 0 -1 0 0 0 0 | -16 | -5.74 | -6.50 |
+
+Settled supply (reset released at 0.15 us with the supply at 1.620 V and the bias core's vn at 0.705 V):
+
+| Window | Cycle | Code | cal_pol | D1 to D12 | v | Residue (mV) | Output common mode (mV) |
+|---|---|---|---|---|---|---|---|
+| A0 | 128 | 32 | 0 | 0 0 0 0 0 0 0 -1 0 +1 0 -1 | -13 | -1.17 | -0.82 |
+| A1 | 135 | 32 | 1 | 0 0 0 0 0 0 0 +1 -1 +1 0 -1 | 11 | 1.13 | -0.95 |
+| A2 | 143 | 16 | 0 | 0 0 0 0 0 +1 0 0 0 -1 0 +1 | 61 | 7.66 | -0.86 |
+| A3 | 150 | 16 | 1 | 0 0 0 0 0 -1 0 0 0 0 +1 0 | -62 | -7.73 | -0.92 |
+
+| Supply | d at code 32 | d at the second code | trim_a at cycle 158 | Bits 5 and 4 | Supply in windows A0 to A3 (V) |
+|---|---|---|---|---|---|
+| 10 us ramp | -20 | +123 | 24 | 0 1 | 1.620 to 1.620 |
+| 1 ms ramp, from its 90 % point | -171 | +22 | 24 | 0 1 | 1.479 to 1.482 |
+| Settled supply | -24 | +123 | 24 | 0 1 | 1.620 to 1.620 |
+
+Against the settled supply, the 10 us ramp gives the same two bits and the 1 ms ramp the same two bits.
+
+The runs cover stage A's first two bits only, at one corner. Stage B, which starts 120 cycles later, is not simulated.
 
 ## Whole calibration at tt
 
-Not run yet (`make calibration-run`).
+Runs on 2026-12-21 from commit 0c3e8cf. The controller's RTL was as committed.
+
+One run takes both stages through the whole calibration at tt from reset release to cycle 368, with a settled supply. Its codes, read where cal_done rises, are set against the codes that the convert bench computes from each stage's measured G and VD at tt and loads through trim_load (before and after rounding). The convert bench ran from the same sources at the same time.
+
+| Run | Conditions | Wall time (min) |
+|---|---|---|
+| calibration_tt | tt, whole calibration, to cycle 368 | 55 |
+| convert_tt | tt, convert bench | 17 |
+
+| Stage | Calibration code | Convert bench, loaded | Convert bench, before rounding |
+|---|---|---|---|
+| A | 32 | 33 | 32.93 |
+| B | 32 | 33 | 32.55 |
+
+Stage A:
+
+| Windows | Code | v0 | v1 | d | Step |
+|---|---|---|---|---|---|
+| A0, A1 | 32 | -1 | -1 | 0 | bit 5 dropped |
+| A2, A3 | 16 | 69 | -71 | +140 | bit 4 kept |
+| A4, A5 | 24 | 35 | -37 | +72 | bit 3 kept |
+| A6, A7 | 28 | 19 | -21 | +40 | bit 2 kept |
+| A8, A9 | 30 | 11 | -13 | +24 | bit 1 kept |
+| A10, A11 | 31 | 7 | -9 | +16 | bit 0 kept |
+| A12, A13 | 31 | 7 | -9 | +16 | c again |
+| A14, A15 | 32 | -1 | -1 | 0 | c + 1 again |
+
+Sums for the rounding: +32 at c and 0 at c + 1.
+
+Stage B:
+
+| Windows | Code | v0 | v1 | d | Step |
+|---|---|---|---|---|---|
+| B0, B1 | 32 | -1 | -1 | 0 | bit 5 dropped |
+| B2, B3 | 16 | 69 | -71 | +140 | bit 4 kept |
+| B4, B5 | 24 | 35 | -37 | +72 | bit 3 kept |
+| B6, B7 | 28 | 20 | -22 | +42 | bit 2 kept |
+| B8, B9 | 30 | 11 | -14 | +25 | bit 1 kept |
+| B10, B11 | 31 | 7 | -9 | +16 | bit 0 kept |
+| B12, B13 | 31 | 7 | -9 | +16 | c again |
+| B14, B15 | 32 | -1 | -1 | 0 | c + 1 again |
+
+Sums for the rounding: +32 at c and 0 at c + 1.
+
+Every window:
+
+| Window | Cycle | Code | cal_pol | D1 to D12 | v | Residue (mV) | Output common mode (mV) |
+|---|---|---|---|---|---|---|---|
+| A0 | 128 | 32 | 0 | 0 0 0 0 0 0 0 0 0 0 -1 +1 | -1 | -0.10 | -0.38 |
+| A1 | 135 | 32 | 1 | 0 0 0 0 0 0 0 0 0 0 0 -1 | -1 | -0.03 | -0.39 |
+| A2 | 143 | 16 | 0 | 0 0 0 0 +1 -1 0 0 +1 -1 +1 -1 | 69 | 8.28 | -0.36 |
+| A3 | 150 | 16 | 1 | 0 0 0 0 -1 +1 0 0 -1 0 0 +1 | -71 | -8.44 | -0.35 |
+| A4 | 158 | 24 | 0 | 0 0 0 0 0 +1 -1 0 0 +1 -1 +1 | 35 | 4.33 | -0.24 |
+| A5 | 165 | 24 | 1 | 0 0 0 0 0 -1 +1 0 -1 +1 -1 +1 | -37 | -4.46 | -0.37 |
+| A6 | 173 | 28 | 0 | 0 0 0 0 0 0 +1 -1 0 +1 0 -1 | 19 | 2.40 | -0.32 |
+| A7 | 180 | 28 | 1 | 0 0 0 0 0 0 -1 +1 -1 +1 -1 +1 | -21 | -2.51 | -0.36 |
+| A8 | 188 | 30 | 0 | 0 0 0 0 0 0 0 +1 -1 +1 0 -1 | 11 | 1.44 | -0.32 |
+| A9 | 195 | 30 | 1 | 0 0 0 0 0 0 0 -1 0 +1 -1 +1 | -13 | -1.57 | -0.36 |
+| A10 | 203 | 31 | 0 | 0 0 0 0 0 0 0 0 +1 0 0 -1 | 7 | 0.94 | -0.36 |
+| A11 | 210 | 31 | 1 | 0 0 0 0 0 0 0 -1 +1 0 -1 +1 | -9 | -1.06 | -0.19 |
+| A12 | 218 | 31 | 0 | 0 0 0 0 0 0 0 0 +1 0 0 -1 | 7 | 0.93 | -0.39 |
+| A13 | 225 | 31 | 1 | 0 0 0 0 0 0 0 -1 +1 0 -1 +1 | -9 | -1.12 | -0.33 |
+| A14 | 233 | 32 | 0 | 0 0 0 0 0 0 0 0 0 0 -1 +1 | -1 | -0.10 | -0.40 |
+| A15 | 240 | 32 | 1 | 0 0 0 0 0 0 0 0 0 0 0 -1 | -1 | -0.02 | -0.26 |
+| B0 | 248 | 32 | 0 | 0 0 0 0 0 0 0 0 0 0 -1 +1 | -1 | -0.10 | -0.28 |
+| B1 | 255 | 32 | 1 | 0 0 0 0 0 0 0 0 0 0 0 -1 | -1 | -0.01 | -0.33 |
+| B2 | 263 | 16 | 0 | 0 0 0 0 +1 -1 0 0 +1 -1 +1 -1 | 69 | 8.30 | -0.32 |
+| B3 | 270 | 16 | 1 | 0 0 0 0 -1 +1 0 0 -1 0 0 +1 | -71 | -8.42 | -0.30 |
+| B4 | 278 | 24 | 0 | 0 0 0 0 0 +1 -1 0 0 +1 0 -1 | 35 | 4.35 | -0.24 |
+| B5 | 285 | 24 | 1 | 0 0 0 0 0 -1 +1 0 -1 +1 -1 +1 | -37 | -4.48 | -0.32 |
+| B6 | 293 | 28 | 0 | 0 0 0 0 0 0 +1 -1 0 +1 0 0 | 20 | 2.43 | -0.26 |
+| B7 | 300 | 28 | 1 | 0 0 0 0 0 0 -1 +1 -1 +1 -1 0 | -22 | -2.54 | -0.32 |
+| B8 | 308 | 30 | 0 | 0 0 0 0 0 0 0 +1 -1 +1 0 -1 | 11 | 1.45 | -0.35 |
+| B9 | 315 | 30 | 1 | 0 0 0 0 0 0 0 -1 0 +1 -1 0 | -14 | -1.57 | -0.28 |
+| B10 | 323 | 31 | 0 | 0 0 0 0 0 0 0 0 +1 0 0 -1 | 7 | 0.96 | -0.34 |
+| B11 | 330 | 31 | 1 | 0 0 0 0 0 0 0 -1 +1 0 -1 +1 | -9 | -1.07 | -0.28 |
+| B12 | 338 | 31 | 0 | 0 0 0 0 0 0 0 0 +1 0 0 -1 | 7 | 0.95 | -0.31 |
+| B13 | 345 | 31 | 1 | 0 0 0 0 0 0 0 -1 +1 0 -1 +1 | -9 | -1.07 | -0.28 |
+| B14 | 353 | 32 | 0 | 0 0 0 0 0 0 0 0 0 0 -1 +1 | -1 | -0.10 | -0.29 |
+| B15 | 360 | 32 | 1 | 0 0 0 0 0 0 0 0 0 0 0 -1 | -1 | -0.01 | -0.34 |
+
+The run covers one corner with no mismatch and a settled supply. The convert bench measures G and VD over conversions, and the calibration measures d in its own windows, so the two can differ by one code where the bench's code lies near a half step.

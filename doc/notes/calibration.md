@@ -51,6 +51,13 @@ The model adds 325 uV rms at tt to every amplification (sampled kT/C through the
 ## The search against the trim code from G and VD
 At tt the model bench's stage simulation puts stage B's residue null at code 31.94 while G and VD at 10 MHz put it at 32.51, so the benches load 33 and the search finds 32 (cal_check 0.30 mV for B at tt). The gap of 0.57 step comes from the stage's settling at 10 MHz, which the calibration residue, near zero at the null, does not see. The search's own noise of a quarter of a step then ends B at 31 in some start-ups, two codes from the formula. Over 400 seeds at the tt parameters of the model bench B ended at 31 in 26 runs (6.5 %), at 32 in 366 and at 33 in 8. The other three corners gave no search two codes away in 100 seeds. See design review F3 for the attempts and what is left.
 
+## Runs on transistors
+The three runs outside CI are recorded in Start-up calibration on transistors (`make cal-bridge-delay`, `make startup-ramp`, `make calibration-run`). The bridge-delay runs started before commit 0c3e8cf from a working tree whose RTL, decks and netlists were the same files as in that commit, unchanged between the run and the commit.
+
+- One trim bit with bridge delays of 1 ps and 3 ns: the same bit and the same d (0 at code 32), residues within 0.15 mV, so no reference step reaches the residue (design review R2).
+- Supply ramps at ss_cold: the 10 us ramp and the 1 ms ramp from its 90 % point give the same first two bits (0, 1) as a settled supply. The 10 us ramp's d (-20 and +123) is within 4 counts of the settled run's (-24 and +123). The 1 ms case reads d = -171 at code 32, with arrangement 0's residue at -5.0 mV where the settled run has -1.2 mV, and an output common mode 12 mV low that is still settling (6.5 mV low by window A3). Its windows run at 1.48 V, below the specified supply, because the supply still ramps for 100 us after its 90 % point, and the run starts its common-mode feedback from an operating point rather than from 900 us of clocking. Which of the two moves d is not separated by these runs. The first two bits have margin enough, but a trim bit near the null could be decided wrongly while the supply is still low.
+- Whole calibration at tt: both stages find 32, and the convert bench loads 33 for both (32.93 and 32.55 before rounding), one code apart. The transistors put the residue null at 32.0, where d reads 0, as the model's stage simulation does for stage B (31.94).
+
 ## What covers it
 - The model bench runs the calibration at every corner at 100 fixed seeds and prints cal_cycles, the codes found and trim_code_difference, the found codes against the codes computed from G and VD (rows calibration_cycles and trim_search), and trim_search_far, the count of stage calibrations that end more than one code away.
 - tests/calibration_search_test.tcl sweeps the null across one trim step in tenths at 40 seeds with the model's noise, and requires every search within one code of the nearest (design review R8).

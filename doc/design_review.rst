@@ -14,7 +14,8 @@ architecture's detail, and D5 is a measured case that is left as it is. E1
 came from a later reading of the comparator's measured offset against the
 random stream. F1 to F3 come from a review of the start-up calibration's
 sequence before it was written, by a reviewer who had no part in it, with
-small model runs of the planned search.
+small model runs of the planned search. F4 was found in the calibration's
+supply-ramp run on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -261,18 +262,34 @@ small model runs of the planned search.
        cal_a and cal_b, cal_pol and the trims in every window, cal_done at
        cycle 368; model bench calibration_cycles at every corner.
    * - F3
-     - At tt the model puts stage B's residue null at code 31.94, while G and
-       VD at 10 MHz put it at 32.51, so the benches load 33 (cal_check
-       0.30 mV for B). With the search's noise B then ends at 31, two codes
-       from the formula, in 11 of 100 seeds with the planned rule.
+     - At tt the model's stage simulation puts stage B's residue null at code
+       31.94, while G and VD at 10 MHz put it at 32.52, so the benches load
+       33 (cal_check 0.30 mV for B). With the search's noise B then ends at
+       31, two codes from the formula, in 11 of 100 seeds with the planned
+       rule (the review's model runs at the tt parameters).
      - serious
      - F1 and F2 bring the final choice's noise to about a quarter of a
-       step, but 26 of 400 seeds still end at 31 (6.5 %). Halving the noise
-       again needs four times the windows, which 400 cycles cannot hold. The
-       gap is the stage's settling at 10 MHz, which the residue near its null
-       does not see, and it stays with settling_error and cal_check
-       (signoff/pending).
+       step, but B still ends at 31 in 8 of 100 seeds at tt in the clean-clone
+       CI run of e16d9cc. Halving the noise again needs four times the
+       windows, which 400 cycles cannot hold. The gap is the stage's settling
+       at 10 MHz, which the residue near its null does not see, and it stays
+       with settling_error and cal_check (signoff/pending).
      - model bench trim_search at every corner over 100 fixed seeds, with
        trim_search_far counting the stage calibrations that end more than one
        code from the formula.
+   * - F4
+     - With a 1 ms supply ramp, reset released at the 90 % point and the
+       wait of 128 cycles, stage A's first windows run at 1.48 V at ss_cold,
+       below the specified supply, since the supply ramps for another 100 us.
+       The run read d = -171 at code 32 where a settled supply gives -24,
+       with the output common mode 12 mV low and still settling. The first
+       two bits came out the same, but a bit near the null could be decided
+       wrongly.
+     - minor
+     - None yet. The specification counts start-up from the supply's 90 %
+       point, which the wait keeps. The run starts the loop from an operating
+       point 150 ns before that point, so part of the shift may come from its
+       start rather than from the low supply. The two are not separated.
+     - `make startup-ramp` (Start-up calibration on transistors, Supply ramps
+       at ss_cold).
 

@@ -35,28 +35,28 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit 8fcec6a (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 29.2 minutes on 8 cores, verdict SIGNOFF OPEN with the ladder fault caught). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner. doc/datasheet.md, sections Results and Model, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
+The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit e16d9cc (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 28.8 minutes on 8 cores, verdict SIGNOFF OPEN with the ladder fault and the calibration's logic fault caught). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner. doc/datasheet.md, sections Results and Model, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Convert mode, eight DC inputs, error after zero-code subtraction, at typical (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.52 |  | tt | 0.52 | 0.52 | met on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.485 |  | tt | 0.485 | 0.485 | met on the schematic |
 | Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 | 1.998 |  | tt | 1.998 | 1.9997 | met on the schematic |
 | Interstage gain after trim, single-stage bench, 10 fixed-seed mismatch samples (transistors) | at least 1.996, at most 2.004 | 1.9978 |  | tt sample 5 | 1.9978 | 1.9992 | met on the schematic |
 | Convert mode, eight DC inputs across 90 % of full scale, error after zero-code subtraction (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.435 |  | ss_hot | 0.435 | 0.535 | met on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.45 |  | ff_cold | 0.45 | 0.515 | met on the schematic |
 | Generate mode, longest run of cycles with a stage output at a rail (transistors) | at most 8 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | OTA differential loop phase margin, amplify phase with its real load (transistors) | at least 55 | 73.732 | deg | ff_cold | 73.732 | 84.372 | met on the schematic |
 | OTA common-mode feedback loop phase margin, amplify phase (transistors) | at least 45 | 92.401 | deg | ff_cold | 92.401 | 102.28 | met on the schematic |
 | Bias reference start-up, supply ramp to half the design current (transistors) | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 | 1.8863 | mW | tt | 1.8863 | 1.8863 | met on the schematic |
-| Start-up calibration done after reset release (model) | at most 400 |  | cycles |  |  |  | not measured |
+| Start-up calibration done after reset release (model) | at most 400 | 369 | cycles | tt | 369 | 369 | met on the schematic |
 | Decimated random stream over 2^20 bits, magnitude of bias from one half (model) | at most 0.002 | 0.0067673 |  | ss_cold | 0.004425 | 0.0067673 | missed on the schematic |
 | Decimated random stream over 2^20 bits, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 | 0.011513 |  | tt | 0.0069994 | 0.011513 | missed on the schematic |
-| Calibration search against the trim code computed from measured transistor gain, every stage (model) | at most 1 |  | codes |  |  |  | not measured |
+| Calibration search against the trim code computed from measured transistor gain, every stage (model) | at most 1 | 2 | codes | tt | 1 | 2 | missed on the schematic |
 | Model and transistor codes on every DC input (model against transistors) | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
 | Convert mode SNDR, sine near full scale (model) | at least 53 | 54.792 | dB | ss_hot | 54.792 | 54.861 | met on the schematic (stretch) |
-| Self-checking controller bench around the model, failed checks (RTL) | at most 0 |  |  |  |  |  | not measured |
+| Self-checking controller bench around the model, failed checks (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow, routing violations (layout) | at most 0 |  |  |  |  |  | not measured |
 | Controller setup slack at slow and fast corners, 5 % derate (layout) | at least 0 |  | ns |  |  |  | not measured |

@@ -57,7 +57,7 @@ Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, wit
 
 ## Results
 
-Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 8fcec6a (ngspice on the reduced extraction of the OTA and MDAC, fingers as m, and the schematic bias, comparators, clock generator and ladder). The run took 29.2 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (24 of 36 items passed, every other one listed in signoff/pending, and the ladder fault caught) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). The rows of the start-up calibration and of the controller's flow are not measured yet, and every miss stands in signoff/pending.
+Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit e16d9cc (ngspice on the reduced extraction of the OTA and MDAC, fingers as m, and the schematic bias, comparators, clock generator and ladder). The run took 28.8 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (26 of 36 items passed, every other one listed in signoff/pending, and both faults caught, the ladder's and the calibration's logic fault) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). The rows of the controller's flow are not measured yet, and every miss stands in signoff/pending. Against the previous clean-clone run (commit 8fcec6a) every figure of the transistor benches is the same except generate mode's fraction of ones.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 8
 | Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | 1 | 2 |
 | Largest difference of the model's codes from the transistors' on the nine inputs (LSB) | 1 | 1 | 0 | 1 | 1 |
 | Interstage gain over 10 mismatch samples (stage bench) | 1.9978 to 1.9992 | | | | 1.996 to 2.004 |
-| Raw fraction of ones over 100 cycles | 0.52 | 0.435 | 0.535 | 0.5 | 0.38 to 0.62 |
+| Raw fraction of ones over 100 cycles | 0.485 | 0.455 | 0.515 | 0.45 | 0.38 to 0.62 |
 | Escapes in those 100 cycles | 0 | 0 | 0 | 0 |  |
 | Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
 | OTA phase margin with the drawn MDAC as its load (deg) | 77.3 | 84.4 | 84.4 | 73.7 | 55 |
@@ -85,7 +85,7 @@ Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit 8
 | Switch resistance, worst over 0.65 to 1.15 V (Ohm) | 473 | 765 | 1517 | 192 | 2000 |
 | Power in convert mode (mW) | 1.89 | 1.74 | 1.19 | 2.17 | 5 at tt |
 
-The mismatch row judges the stage bench's ten samples at tt, both stages in each: A gives 1.9978 to 1.9990 and B 1.9982 to 1.9992. Generate mode is chaotic, so its 100 cycles follow another orbit whenever the netlist's order changes the time steps. Its fraction of ones moved from 0.46 to 0.5 in the previous run to 0.435 to 0.535 here, when the ladder became its own cell. The settling error and the calibration residues are now taken by the model bench's stage simulation at codes 16 and 32, with xmu 0.4 (loop notes), where the stage bench took them at code 32 and at the loaded code.
+The mismatch row judges the stage bench's ten samples at tt, both stages in each: A gives 1.9978 to 1.9990 and B 1.9982 to 1.9992. Generate mode is chaotic, so its 100 cycles follow another orbit whenever the netlist's order changes the time steps. Its fraction of ones moved from 0.435 to 0.535 in the previous run to 0.45 to 0.515 here. The controller's cal_b now comes from a register that leaves reset at the first falling clock edge, so the bridge holds it at mid-supply for the first 150 ns where it was tied low, and the time steps of the first cycles change. The settling error and the calibration residues are now taken by the model bench's stage simulation at codes 16 and 32, with xmu 0.4 (loop notes), where the stage bench took them at code 32 and at the loaded code.
 
 Noise. ngspice's devices are silent in transient, so no transient figure includes noise, and the noise is an estimate from .noise on held phases (benches/model_noise.sp). The charge that Cs, Cf and the trim bridge keep when the top plates open gives 103 uV rms differential at the stage input at tt (78 to 109 uV over the corners, against 2kT/C of 116 uV for the nominal 611 fF). The amplify phase leaves 252 uV rms at the output as the next stage keeps it (172 to 254 uV). One stage is then 163 uV rms input-referred at a gain of 2 (116 to 167 uV), inside the plan's 250 uV. The model adds both to every amplification as one Gaussian sample.
 
@@ -95,7 +95,7 @@ Corner crossings outside CI are in doc/crossings.md, and stage A's DAC drive aga
 
 ## Model
 
-The model bench runs three block simulations at each corner, through the corner's models and the drawn blocks' reduced extraction: the loop at 10 MHz with stage fits at trim codes 16 and 32, the calibration residues in both arrangements and a half-rate segment (2.6 us), the trip points of one stage's comparators on the ladder, and the noise above. The model then runs around the controller's RTL, compiled by Verilator (model notes), for three streams of 2^20 decimated bits and a sine. The comparators' offset patterns of design review E1 move every comparator by three times the comparator_offset row's sigma (12.29 mV at tt in the clean-clone CI run of 6e881a5, typed into the bench), so that each stage's middle zone widens, or narrows. The figures below are from the same CI run as the results above.
+The model bench runs three block simulations at each corner, through the corner's models and the drawn blocks' reduced extraction: the loop at 10 MHz with stage fits at trim codes 16 and 32, the calibration residues in both arrangements and a half-rate segment (2.6 us), the trip points of one stage's comparators on the ladder, and the noise above. The model then runs around the controller's RTL, compiled by Verilator (model notes), for three streams of 2^20 decimated bits and a sine. The comparators' offset patterns of design review E1 move every comparator by three times the comparator_offset row's sigma (12.29 mV at tt in the clean-clone CI run of 6e881a5, typed into the bench), so that each stage's middle zone widens, or narrows. The figures below are from the same CI run as the results above, and the stream and SNDR figures are the same as in the run of 8fcec6a.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -106,19 +106,25 @@ The model bench runs three block simulations at each corner, through the corner'
 | Zones narrowed by 3 sigma: bias / largest autocorrelation (lag 1) | 0.0007 / 0.0010 | 0.0012 / 0.0041 | 0.0016 / 0.0023 | 0.0007 / 0.0017 | 0.002 / 0.005 |
 | Cycles for 2^20 bits, nominal / widened / narrowed (millions) | 2.10 / 2.10 / 9.66 | 2.10 / 2.10 / 18.4 | 2.10 / 2.10 / 8.42 | 2.10 / 2.73 / 4.30 | |
 | SNDR, 0.47 V sine in bin 1031 of 4096 conversions (dB) | 54.80 | 54.79 | 54.86 | 54.85 | 53 (stretch) |
+| Trim code from G and VD before rounding, A / B | 32.34 / 32.52 | 30.47 / 30.72 | 30.10 / 31.43 | 33.73 / 33.97 | |
+| Start-up calibration, cycles from reset release to cal_done | 369 | 369 | 369 | 369 | 400 |
+| Codes found by the calibration at 100 noise seeds, stage A | 31 (7), 32 (93) | 30 (76), 31 (24) | 30 (84), 31 (16) | 33 (31), 34 (69) | |
+| Codes found by the calibration at 100 noise seeds, stage B | 31 (8), 32 (91), 33 (1) | 30 (68), 31 (32) | 30 (79), 31 (21) | 33 (34), 34 (66) | |
+| Largest distance from the code of G and VD (codes) | 2 | 1 | 1 | 1 | 1 (missed at tt) |
+| Stage calibrations more than one code away, of 200 | 8 | 0 | 0 | 0 | |
 
-The rows rng_bias and rng_autocorrelation take the worse of the two patterns and miss at every corner, in the widened pattern (design review E1). The narrowed zones set off the escape detector, which reseeds and discards: 0.12 to 1.14 million escapes for 2^20 bits. The convert bench runs the model with its own run's G, VD and offset of each stage at the loaded code, no noise and nominal comparators, and the model's codes stay within 1 LSB of the transistors' (table above).
+The calibration runs from reset release with the simulated comparator offsets and the model's noise, whose residues come from the stage simulation's two codes in both arrangements. At tt stage B's residue null lies at 31.94 while G and VD at 10 MHz put it at 32.52, and the search's noise of about a quarter of a step then ends B at 31 in 8 start-ups of 100, two codes from the 33 that the benches load (design review F3, signoff/pending). The rows rng_bias and rng_autocorrelation take the worse of the two patterns and miss at every corner, in the widened pattern (design review E1). The narrowed zones set off the escape detector, which reseeds and discards: 0.12 to 1.14 million escapes for 2^20 bits. The convert bench runs the model with its own run's G, VD and offset of each stage at the loaded code, no noise and nominal comparators, and the model's codes stay within 1 LSB of the transistors' (table above).
 
 ## Run times
 
-Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 8fcec6a (29.2 minutes on 8 cores, exit 0), from scripts/runtimes.tcl on its output folder, in the version committed after that run, which counts the runs of the planted fault too. Each run is one ngspice or command process on one thread, so the sum is in core-minutes. The machine ran only this CI.
+Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit e16d9cc (28.8 minutes on 8 cores, exit 0), from scripts/runtimes.tcl on its output folder, with the runs of both planted faults. Each run is one ngspice or command process on one thread, so the sum is in core-minutes. The machine ran only this CI.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | ff_cold | 1.2 |
-| cal_residue | ss_cold | 1.1 |
-| cal_residue | ss_hot | 1.1 |
-| cal_residue | tt | 1.0 |
+| cal_residue | ff_cold | 1.3 |
+| cal_residue | ss_cold | 1.4 |
+| cal_residue | ss_hot | 1.0 |
+| cal_residue | tt | 1.1 |
 | clockgen | ff_cold | 0.2 |
 | clockgen | ss_cold | 0.2 |
 | clockgen | ss_hot | 0.2 |
@@ -126,12 +132,12 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 8
 | cm_loop | ff_cold | 0.3 |
 | cm_loop | ss_cold | 0.2 |
 | cm_loop | ss_hot | 0.2 |
-| cm_loop | tt | 0.2 |
-| comparator | ff_cold | 0.7 |
-| comparator | ss_cold | 0.7 |
+| cm_loop | tt | 0.1 |
+| comparator | ff_cold | 0.6 |
+| comparator | ss_cold | 0.6 |
 | comparator | ss_hot | 0.7 |
-| comparator | tt | 0.8 |
-| comparator_offset | tt_sample_1 | 0.3 |
+| comparator | tt | 0.7 |
+| comparator_offset | tt_sample_1 | 0.2 |
 | comparator_offset | tt_sample_2 | 0.2 |
 | comparator_offset | tt_sample_3 | 0.2 |
 | comparator_offset | tt_sample_4 | 0.2 |
@@ -139,49 +145,49 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 8
 | comparator_offset | tt_sample_6 | 0.2 |
 | comparator_offset | tt_sample_7 | 0.3 |
 | comparator_offset | tt_sample_8 | 0.3 |
-| comparator_offset | tt_sample_9 | 0.2 |
+| comparator_offset | tt_sample_9 | 0.3 |
 | comparator_offset | tt_sample_10 | 0.3 |
 | comparator_offset | tt_sample_11 | 0.3 |
-| comparator_offset | tt_sample_12 | 0.2 |
-| comparator_offset | tt_sample_13 | 0.3 |
-| comparator_offset | tt_sample_14 | 0.3 |
-| comparator_offset | tt_sample_15 | 0.3 |
+| comparator_offset | tt_sample_12 | 0.3 |
+| comparator_offset | tt_sample_13 | 0.2 |
+| comparator_offset | tt_sample_14 | 0.2 |
+| comparator_offset | tt_sample_15 | 0.2 |
 | comparator_offset | tt_sample_16 | 0.2 |
 | comparator_offset | tt_sample_17 | 0.2 |
-| comparator_offset | tt_sample_18 | 0.3 |
+| comparator_offset | tt_sample_18 | 0.2 |
 | comparator_offset | tt_sample_19 | 0.2 |
-| comparator_offset | tt_sample_20 | 0.3 |
-| convert | ff_cold | 17.8 |
-| convert | ss_cold | 16.7 |
-| convert | ss_hot | 15.0 |
-| convert | tt | 16.1 |
+| comparator_offset | tt_sample_20 | 0.2 |
+| convert | ff_cold | 16.9 |
+| convert | ss_cold | 16.6 |
+| convert | ss_hot | 14.7 |
+| convert | tt | 15.4 |
 | ctrl_cosim | ff_cold | 0.1 |
 | ctrl_cosim | ss_cold | 0.1 |
 | ctrl_cosim | ss_hot | 0.1 |
 | ctrl_cosim | tt | 0.1 |
-| generate | ff_cold | 10.7 |
-| generate | ss_cold | 10.6 |
-| generate | ss_hot | 8.7 |
-| generate | tt | 9.1 |
+| generate | ff_cold | 10.1 |
+| generate | ss_cold | 10.1 |
+| generate | ss_hot | 8.1 |
+| generate | tt | 9.5 |
 | logic | tt | 0.0 |
-| model | ff_cold | 4.9 |
+| model | ff_cold | 4.7 |
 | model | ss_cold | 4.5 |
-| model | ss_hot | 4.7 |
-| model | tt | 4.8 |
-| ota_loop | ff_cold | 0.4 |
+| model | ss_hot | 4.4 |
+| model | tt | 4.2 |
+| ota_loop | ff_cold | 0.3 |
 | ota_loop | ss_cold | 0.3 |
 | ota_loop | ss_hot | 0.2 |
 | ota_loop | tt | 0.2 |
-| stage | tt_sample_1 | 2.7 |
-| stage | tt_sample_2 | 2.8 |
-| stage | tt_sample_3 | 2.7 |
-| stage | tt_sample_4 | 3.0 |
-| stage | tt_sample_5 | 2.9 |
-| stage | tt_sample_6 | 3.0 |
-| stage | tt_sample_7 | 2.6 |
-| stage | tt_sample_8 | 2.6 |
-| stage | tt_sample_9 | 2.5 |
-| stage | tt_sample_10 | 2.5 |
+| stage | tt_sample_1 | 2.8 |
+| stage | tt_sample_2 | 2.9 |
+| stage | tt_sample_3 | 2.8 |
+| stage | tt_sample_4 | 2.6 |
+| stage | tt_sample_5 | 2.7 |
+| stage | tt_sample_6 | 2.5 |
+| stage | tt_sample_7 | 3.0 |
+| stage | tt_sample_8 | 2.8 |
+| stage | tt_sample_9 | 2.7 |
+| stage | tt_sample_10 | 3.0 |
 | startup | ff_cold | 0.0 |
 | startup | ss_cold | 0.0 |
 | startup | ss_hot | 0.0 |
@@ -190,10 +196,11 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit 8
 | switch | ss_cold | 0.1 |
 | switch | ss_hot | 0.1 |
 | switch | tt | 0.1 |
+| logic under fault calibration_rounding_dropped | tt | 0.0 |
 | model under fault ladder_segment_long | ff_cold | 6.0 |
 | model under fault ladder_segment_long | ss_cold | 5.8 |
 | model under fault ladder_segment_long | ss_hot | 5.3 |
 | model under fault ladder_segment_long | tt | 5.7 |
-| all benches | sum | 189.8 |
+| all benches | sum | 185.8 |
 
-The sum, 189.8 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The model bench takes 4.5 to 4.9 minutes a corner, of which its stage simulation takes about three quarters, and 5.3 to 6.0 minutes under the ladder fault, whose widened zones escape and take longer to give 2^20 bits. The stage bench no longer runs at the four corners, since its settling and calibration rows moved to the model bench. The same benches without the model added up to 174 to 197 core-minutes in the earlier clean-clone runs of 6e881a5, 994e3c0 and 9585afd, and the machine's speed alone moves the sum by about 13 %, so the margin under 200 is thin.
+The sum, 185.8 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The calibration adds 100 short model runs to each corner of the model bench and the testbench around the model to the logic bench, both well under a minute, and the logic fault reruns only the logic bench. The model bench takes 4.2 to 4.7 minutes a corner, of which its stage simulation takes about three quarters, and 5.3 to 6.0 minutes under the ladder fault, whose widened zones escape and take longer to give 2^20 bits. The same benches added up to 189.8 core-minutes in the clean-clone run of 8fcec6a and 174 to 197 in the earlier runs of 6e881a5, 994e3c0 and 9585afd, and the machine's speed alone moves the sum by about 13 %, so the margin under 200 is thin.

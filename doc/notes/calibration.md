@@ -1,7 +1,7 @@
 # Calibration notes
 
 ## The sequence
-The controller trims each stage's feedback capacitor at start-up so that m = Cs/Cf - 1 is nearest zero. A charge-redistribution sample leaves m Vref plus the stage's offset at its output, the loop converts that residue over twelve RSD passes, and the same sample in the swapped arrangement gives -m Vref plus the same offset. The difference of the two conversions is about 2^13 m, or 8.3 to 8.9 counts a trim step in the model at the four corners, and its sign sets one trim bit, MSB first. The search then rounds, as the transistor benches do (design review R8).
+The controller trims each stage's feedback capacitor at start-up so that m = Cs/Cf - 1 is nearest zero. A charge-redistribution sample leaves m Vref plus the stage's offset at its output, the loop converts that residue over twelve RSD passes, and the same sample in the swapped arrangement gives -m Vref plus the same offset. The difference of the two conversions is about 2^13 m, or 8.3 to 8.9 counts a trim step in the model at the four corners' parameters (the sequence review's model runs), and its sign sets one trim bit, MSB first. The search then rounds, as the transistor benches do (design review R8).
 
 Cycle n is the clock period that starts at the n-th rising edge after reset release, counting from 0. A falling edge is written n + 0.5.
 
@@ -42,14 +42,22 @@ Arrangement 0 gives +m Vref and arrangement 1 gives -m Vref, and the code adds t
 Eight pairs of 15 cycles take 120 cycles a stage, and cal_done rises at the edge that starts cycle 368. The model run counts 369 rising edges from reset release to that edge, against 400.
 
 ## Noise of one measurement
-The model adds 325 uV rms at tt to every amplification (sampled kT/C through the gain and the amplify phase, from .noise). Referred to the residue over twelve passes this is about 376 uV, or 3.1 counts rms on v and 4.4 counts on d, about half a trim step. The plan had taken the calibration's noise as a third of a step. A decision on one pair is then wrong about one time in ten where the null lies within half a step of the trial, and an MSB-first search has no redundancy to undo it. Rounding with two measurements of each neighbour gives about a quarter of a step rms on the final choice.
+The model adds 325 uV rms at tt to every amplification (sampled kT/C through the gain and the amplify phase, from .noise, CI run of e16d9cc). Referred to the residue over twelve passes this is about 376 uV, or 3.1 counts rms on v and 4.4 counts on d, about half a trim step (the sequence review's hand calculation). The plan's third of a step holds for the final choice between two neighbours, not for one pair. A decision on one pair is then wrong about one time in ten where the null lies within half a step of the trial, and an MSB-first search has no redundancy to undo it. Rounding with two measurements of each neighbour gives about a quarter of a step rms on the final choice.
 
 ## Failures and fixes
-- The first draft rounded on the magnitudes of single measurements, measuring again only the neighbour that bit 0 had not measured. Over 100 seeds of the sweep below it ended two codes from the nearest code in 16 of 2000 searches (null 30.5 to 30.9, always 29 against 31). The cause was a wrong bit-0 decision followed by a fresh measurement noisier than the margin.
+- The first draft rounded on the magnitudes of single measurements, measuring again only the neighbour that bit 0 had not measured. Over 100 seeds of the sweep below (tests/calibration_search_test.tcl with its seed list widened, run by hand on each draft) it ended two codes from the nearest code in 16 of 2000 searches (null 30.5 to 30.9, always 29 against 31). The cause was a wrong bit-0 decision followed by a fresh measurement noisier than the margin.
 - Summing the new measurement with the earlier one took this to 0 of 2000, and 1 of 3480 over nulls from -0.4 to 63.6 at 10 seeds. The review of the sequence found the same case in the planned rule (null 30.7, seed 39: d(29) = +10, d(30) = -1 and then +15, and 29 kept) and showed that a compare of magnitudes is the wrong rule wherever both neighbours read the same sign. The signed sum of both neighbours, each measured twice, gives 0 of 2000 and 0 of 3480 on the same sweeps. The design review rows F1 and F2 keep these.
 
 ## The search against the trim code from G and VD
-At tt the model bench's stage simulation puts stage B's residue null at code 31.94 while G and VD at 10 MHz put it at 32.51, so the benches load 33 and the search finds 32 (cal_check 0.30 mV for B at tt). The gap of 0.57 step comes from the stage's settling at 10 MHz, which the calibration residue, near zero at the null, does not see. The search's own noise of a quarter of a step then ends B at 31 in some start-ups, two codes from the formula. Over 400 seeds at the tt parameters of the model bench B ended at 31 in 26 runs (6.5 %), at 32 in 366 and at 33 in 8. The other three corners gave no search two codes away in 100 seeds. See design review F3 for the attempts and what is left.
+At tt the model bench's stage simulation puts both stages' residue null at code 31.94, while G and VD at 10 MHz put it at 32.34 (A) and 32.52 (B), so the benches load 32 and 33 (clean-clone CI run of e16d9cc). The gap of 0.4 to 0.6 step comes from the stage's settling at 10 MHz, which the calibration residue, near zero at the null, does not see (cal_check reads it, 0.30 mV for B at tt). The search's own noise of a quarter of a step then ends B at 31 in 8 of 100 start-ups at tt, two codes from the formula, and the row trim_search is missed there. The other three corners put every search within one code. The transistor run of the whole calibration at tt agrees: both stages find 32 with d = 0 at code 32, where the convert bench loads 33 for both. Three attempts are recorded in the design review (F1 to F3):
+
+| Rounding rule | B two codes off at tt |
+|---|---|
+| the planned rule, magnitudes of single measurements | 11 of 100 seeds (the review's model runs) |
+| the neighbour measured again summed with its earlier measurement, magnitudes | 6 of 100 seeds (the review's model runs) |
+| both neighbours measured twice, signed sum | 8 of 100 seeds (CI run of e16d9cc) |
+
+The third rule is kept because it is the only one without a bias where both neighbours read the same sign, and it gives no search two codes from the nearest in the sweep below. What is left is the settling gap, which belongs to settling_error and cal_check.
 
 ## Runs on transistors
 The three runs outside CI are recorded in Start-up calibration on transistors (`make cal-bridge-delay`, `make startup-ramp`, `make calibration-run`). The bridge-delay runs started before commit 0c3e8cf from a working tree whose RTL, decks and netlists were the same files as in that commit, unchanged between the run and the commit.

@@ -18,13 +18,13 @@ $(COSIM): rtl/troca_ctrl.sv tb/troca_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -s troca_ctrl_cosim -o $@ rtl/troca_ctrl.sv tb/troca_ctrl_cosim.sv
 
-$(LOGIC_TB): rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv
+$(LOGIC_TB): rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv tb/parity_reference.svh
 	mkdir -p build
-	iverilog -g2012 -Wall -s troca_ctrl_tb -o $@ rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv
+	iverilog -g2012 -Wall -I tb -s troca_ctrl_tb -o $@ rtl/troca_ctrl.sv tb/troca_ctrl_tb.sv
 
-$(LOGIC_BENCH): rtl/troca_ctrl.sv model/troca_model.sv tb/troca_logic_tb.sv
+$(LOGIC_BENCH): rtl/troca_ctrl.sv model/troca_model.sv tb/troca_logic_tb.sv tb/parity_reference.svh
 	mkdir -p build
-	iverilog -g2012 -Wall -s troca_logic_tb -o $@ rtl/troca_ctrl.sv model/troca_model.sv tb/troca_logic_tb.sv
+	iverilog -g2012 -Wall -I tb -s troca_logic_tb -o $@ rtl/troca_ctrl.sv model/troca_model.sv tb/troca_logic_tb.sv
 
 # The unit testbench stops on a failed check. The bench around the model prints its
 # failures for the logic_bench and logic_reset rows and ends normally, so logic-test

@@ -86,9 +86,13 @@ set patterns [dict create \
     widening  [list [expr {$hi + 3 * $sigma}] [expr {$lo - 3 * $sigma}] 2] \
     narrowing [list [expr {$hi - 3 * $sigma}] [expr {$lo + 3 * $sigma}] 3]]
 
+proc offsets {pattern} {
+    lassign [dict get $::patterns $pattern] hi lo
+    return [list +threshold_hi_a=$hi +threshold_lo_a=$lo +threshold_hi_b=$hi +threshold_lo_b=$lo]
+}
+
 proc thresholds {pattern} {
-    lassign [dict get $::patterns $pattern] hi lo seed
-    return [list +threshold_hi_a=$hi +threshold_lo_a=$lo +threshold_hi_b=$hi +threshold_lo_b=$lo +seed=$seed]
+    return [list {*}[offsets $pattern] +seed=[lindex [dict get $::patterns $pattern] 2]]
 }
 
 # START-UP CALIBRATION
@@ -105,7 +109,7 @@ for {set seed 1} {$seed <= 100} {incr seed} {
     set file $folder/calibration.txt
     file delete $file
     deck::run_model [list +job=calibrate +out=$file {*}$parameters \
-        {*}[lrange [thresholds nominal] 0 end-1] +seed=$seed]
+        {*}[offsets nominal] +seed=$seed]
     set handle [open $file]
     set text [read $handle]
     close $handle

@@ -132,8 +132,7 @@ module troca_ctrl_tb;
 
   // GENERATE MODE REFERENCE
   // A segment runs from one seed or reseed to the next. Its raw bits start
-  // with A's decision in the cycle after the seed cycle; the first 16 are
-  // dropped and each block of 32 gives 8 bits, bit i = r[i]^r[i+8]^r[i+16]^r[i+24].
+  // with A's decision in the cycle after the seed cycle.
   bit segment_raw [$];
   bit segment_out [$];
   int segment_start = -1;
@@ -141,21 +140,12 @@ module troca_ctrl_tb;
   int segments = 0;
   bit reference [$];   // static, because Icarus crashes on automatic queues
 
+  `include "parity_reference.svh"
+
   task automatic close_segment(input int last_cycle);
-    int blocks, count, load;
+    int count;
     if (segment_start < 0) return;
-    reference.delete();
-    blocks = (segment_raw.size() - 16) / 32;
-    for (int b = 0; b < blocks; b++)
-      for (int i = 0; i < 8; i++)
-        reference.push_back(segment_raw[16 + 32 * b + i] ^ segment_raw[16 + 32 * b + i + 8]
-                            ^ segment_raw[16 + 32 * b + i + 16] ^ segment_raw[16 + 32 * b + i + 24]);
-    // Block b is complete at the edge of cycle start + 25 + 16 b and is shifted out over the next 8.
-    count = 0;
-    for (int b = 0; b < blocks + 1; b++) begin
-      load = segment_start + 25 + 16 * b;
-      if (last_cycle > load) count += (last_cycle - load > 8) ? 8 : last_cycle - load;
-    end
+    count = parity_reference(last_cycle);
     check(segment_out.size() == count,
           $sformatf("segment from cycle %0d gave %0d bits, expected %0d",
                     segment_start, segment_out.size(), count));

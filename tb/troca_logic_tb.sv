@@ -470,24 +470,12 @@ module troca_logic_tb;
     end
   endtask
 
-  // Block b of a segment is complete at the edge of cycle start + 25 + 16 b and is
-  // shifted out over the next 8, each bit the parity of four raw bits 8 apart.
+  `include "parity_reference.svh"
+
   task automatic close_segment(input int last_cycle);
-    int blocks, count, load, base;
+    int count;
     if (segment_start < 0) return;
-    reference.delete();
-    blocks = (segment_raw.size() - 16) / 32;
-    for (int b = 0; b < blocks; b++)
-      for (int i = 0; i < 8; i++) begin
-        base = 16 + 32 * b + i;
-        reference.push_back(segment_raw[base] ^ segment_raw[base + 8]
-                            ^ segment_raw[base + 16] ^ segment_raw[base + 24]);
-      end
-    count = 0;
-    for (int b = 0; b < blocks + 1; b++) begin
-      load = segment_start + 25 + 16 * b;
-      if (last_cycle > load) count += (last_cycle - load > 8) ? 8 : last_cycle - load;
-    end
+    count = parity_reference(last_cycle);
     check(segment_out.size() == count,
           $sformatf("segment from cycle %0d gave %0d random bits, expected %0d",
                     segment_start, segment_out.size(), count));

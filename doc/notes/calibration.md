@@ -48,6 +48,9 @@ The model adds 325 uV rms at tt to every amplification (sampled kT/C through the
 - The first draft rounded on the magnitudes of single measurements, measuring again only the neighbour that bit 0 had not measured. Over 100 seeds of the sweep below (tests/calibration_search_test.tcl with its seed list widened, run by hand on each draft) it ended two codes from the nearest code in 16 of 2000 searches (null 30.5 to 30.9, always 29 against 31). The cause was a wrong bit-0 decision followed by a fresh measurement noisier than the margin.
 - Summing the new measurement with the earlier one took this to 0 of 2000, and 1 of 3480 over nulls from -0.4 to 63.6 at 10 seeds. The review of the sequence found the same case in the planned rule (null 30.7, seed 39: d(29) = +10, d(30) = -1 and then +15, and 29 kept) and showed that a compare of magnitudes is the wrong rule wherever both neighbours read the same sign. The signed sum of both neighbours, each measured twice, gives 0 of 2000 and 0 of 3480 on the same sweeps. The design review rows F1 and F2 keep these.
 
+- The controller's bench around the model failed three checks when trim_load ended a running calibration: the first frame came in the cycle that cal_done rose, not in the one after. The cause was that the hold on the frame counter was released by trim_load itself, at the edge that loads the codes. The hold now lasts through that edge, as it does when the calibration ends on its own.
+- The Icarus and Verilator images of the model run wrote different codes once cal_b came from a falling-edge register. The model run started with reset low at time 0, so no reset edge reached that register before the first rising edge, where stage B's latch read cal_b as unknown: Icarus took the unknown condition as a calibration sample, and Verilator as none. The model run now lowers reset 1 ns after time 0, so every register sees its reset edge, and the images agree again (tests/model_images_test.tcl, now with the calibrate job too).
+
 ## The search against the trim code from G and VD
 At tt the model bench's stage simulation puts both stages' residue null at code 31.94, while G and VD at 10 MHz put it at 32.34 (A) and 32.52 (B), so the benches load 32 and 33 (clean-clone CI run of e16d9cc). The gap of 0.4 to 0.6 step comes from the stage's settling at 10 MHz, which the calibration residue, near zero at the null, does not see (cal_check reads it, 0.30 mV for B at tt). The search's own noise of a quarter of a step then ends B at 31 in 8 of 100 start-ups at tt, two codes from the formula, and the row trim_search is missed there. The other three corners put every search within one code. The transistor run of the whole calibration at tt agrees: both stages find 32 with d = 0 at code 32, where the convert bench loads 33 for both. Three attempts are recorded in the design review (F1 to F3):
 

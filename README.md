@@ -35,7 +35,7 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit e16d9cc (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 28.8 minutes on 8 cores, verdict SIGNOFF OPEN with the ladder fault and the calibration's logic fault caught). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner. doc/datasheet.md, sections Results and Model, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
+The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-21 on commit e16d9cc (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 28.8 minutes on 8 cores, verdict SIGNOFF OPEN with the ladder fault and the calibration's logic fault caught; the run of f35ac56 gave the same table in 27.5 minutes). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner. doc/datasheet.md, sections Results and Model, gives the same run's figures by corner and stage. Every unmet row and every part not built yet is listed in signoff/pending with its figure and reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

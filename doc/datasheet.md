@@ -117,38 +117,38 @@ The calibration runs from reset release with the simulated comparator offsets an
 
 ## Run times
 
-Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit e16d9cc (28.8 minutes on 8 cores, exit 0), from scripts/runtimes.tcl on its output folder, with the runs of both planted faults. Each run is one ngspice or command process on one thread, so the sum is in core-minutes. The machine ran only this CI.
+Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit f35ac56 (27.5 minutes on 8 cores, exit 0, every figure the same as in the run of e16d9cc above), from scripts/runtimes.tcl on its output folder, with the runs of both planted faults. Each run is one ngspice or command process on one thread, so the sum is in core-minutes. The machine ran only this CI.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | ff_cold | 1.3 |
-| cal_residue | ss_cold | 1.4 |
-| cal_residue | ss_hot | 1.0 |
-| cal_residue | tt | 1.1 |
-| clockgen | ff_cold | 0.2 |
-| clockgen | ss_cold | 0.2 |
-| clockgen | ss_hot | 0.2 |
+| cal_residue | ff_cold | 1.1 |
+| cal_residue | ss_cold | 1.0 |
+| cal_residue | ss_hot | 0.9 |
+| cal_residue | tt | 0.9 |
+| clockgen | ff_cold | 0.1 |
+| clockgen | ss_cold | 0.1 |
+| clockgen | ss_hot | 0.1 |
 | clockgen | tt | 0.2 |
-| cm_loop | ff_cold | 0.3 |
+| cm_loop | ff_cold | 0.2 |
 | cm_loop | ss_cold | 0.2 |
 | cm_loop | ss_hot | 0.2 |
 | cm_loop | tt | 0.1 |
 | comparator | ff_cold | 0.6 |
-| comparator | ss_cold | 0.6 |
-| comparator | ss_hot | 0.7 |
-| comparator | tt | 0.7 |
+| comparator | ss_cold | 0.5 |
+| comparator | ss_hot | 0.5 |
+| comparator | tt | 0.5 |
 | comparator_offset | tt_sample_1 | 0.2 |
 | comparator_offset | tt_sample_2 | 0.2 |
 | comparator_offset | tt_sample_3 | 0.2 |
 | comparator_offset | tt_sample_4 | 0.2 |
-| comparator_offset | tt_sample_5 | 0.3 |
+| comparator_offset | tt_sample_5 | 0.2 |
 | comparator_offset | tt_sample_6 | 0.2 |
-| comparator_offset | tt_sample_7 | 0.3 |
-| comparator_offset | tt_sample_8 | 0.3 |
-| comparator_offset | tt_sample_9 | 0.3 |
-| comparator_offset | tt_sample_10 | 0.3 |
-| comparator_offset | tt_sample_11 | 0.3 |
-| comparator_offset | tt_sample_12 | 0.3 |
+| comparator_offset | tt_sample_7 | 0.2 |
+| comparator_offset | tt_sample_8 | 0.2 |
+| comparator_offset | tt_sample_9 | 0.2 |
+| comparator_offset | tt_sample_10 | 0.2 |
+| comparator_offset | tt_sample_11 | 0.2 |
+| comparator_offset | tt_sample_12 | 0.2 |
 | comparator_offset | tt_sample_13 | 0.2 |
 | comparator_offset | tt_sample_14 | 0.2 |
 | comparator_offset | tt_sample_15 | 0.2 |
@@ -157,37 +157,37 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit e
 | comparator_offset | tt_sample_18 | 0.2 |
 | comparator_offset | tt_sample_19 | 0.2 |
 | comparator_offset | tt_sample_20 | 0.2 |
-| convert | ff_cold | 16.9 |
+| convert | ff_cold | 17.6 |
 | convert | ss_cold | 16.6 |
-| convert | ss_hot | 14.7 |
-| convert | tt | 15.4 |
+| convert | ss_hot | 15.1 |
+| convert | tt | 16.1 |
 | ctrl_cosim | ff_cold | 0.1 |
 | ctrl_cosim | ss_cold | 0.1 |
 | ctrl_cosim | ss_hot | 0.1 |
 | ctrl_cosim | tt | 0.1 |
-| generate | ff_cold | 10.1 |
-| generate | ss_cold | 10.1 |
-| generate | ss_hot | 8.1 |
+| generate | ff_cold | 10.2 |
+| generate | ss_cold | 9.6 |
+| generate | ss_hot | 8.3 |
 | generate | tt | 9.5 |
 | logic | tt | 0.0 |
-| model | ff_cold | 4.7 |
-| model | ss_cold | 4.5 |
-| model | ss_hot | 4.4 |
-| model | tt | 4.2 |
+| model | ff_cold | 4.0 |
+| model | ss_cold | 4.1 |
+| model | ss_hot | 3.9 |
+| model | tt | 4.3 |
 | ota_loop | ff_cold | 0.3 |
 | ota_loop | ss_cold | 0.3 |
 | ota_loop | ss_hot | 0.2 |
-| ota_loop | tt | 0.2 |
-| stage | tt_sample_1 | 2.8 |
-| stage | tt_sample_2 | 2.9 |
+| ota_loop | tt | 0.3 |
+| stage | tt_sample_1 | 3.0 |
+| stage | tt_sample_2 | 3.0 |
 | stage | tt_sample_3 | 2.8 |
-| stage | tt_sample_4 | 2.6 |
-| stage | tt_sample_5 | 2.7 |
-| stage | tt_sample_6 | 2.5 |
-| stage | tt_sample_7 | 3.0 |
-| stage | tt_sample_8 | 2.8 |
-| stage | tt_sample_9 | 2.7 |
-| stage | tt_sample_10 | 3.0 |
+| stage | tt_sample_4 | 2.8 |
+| stage | tt_sample_5 | 2.8 |
+| stage | tt_sample_6 | 2.9 |
+| stage | tt_sample_7 | 2.9 |
+| stage | tt_sample_8 | 2.9 |
+| stage | tt_sample_9 | 2.9 |
+| stage | tt_sample_10 | 2.7 |
 | startup | ff_cold | 0.0 |
 | startup | ss_cold | 0.0 |
 | startup | ss_hot | 0.0 |
@@ -197,10 +197,10 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit e
 | switch | ss_hot | 0.1 |
 | switch | tt | 0.1 |
 | logic under fault calibration_rounding_dropped | tt | 0.0 |
-| model under fault ladder_segment_long | ff_cold | 6.0 |
-| model under fault ladder_segment_long | ss_cold | 5.8 |
-| model under fault ladder_segment_long | ss_hot | 5.3 |
-| model under fault ladder_segment_long | tt | 5.7 |
-| all benches | sum | 185.8 |
+| model under fault ladder_segment_long | ff_cold | 5.2 |
+| model under fault ladder_segment_long | ss_cold | 4.7 |
+| model under fault ladder_segment_long | ss_hot | 4.4 |
+| model under fault ladder_segment_long | tt | 4.8 |
+| all benches | sum | 180.1 |
 
-The sum, 185.8 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The calibration adds 100 short model runs to each corner of the model bench and the testbench around the model to the logic bench, both well under a minute, and the logic fault reruns only the logic bench. The model bench takes 4.2 to 4.7 minutes a corner, of which its stage simulation takes about three quarters, and 5.3 to 6.0 minutes under the ladder fault, whose widened zones escape and take longer to give 2^20 bits. The same benches added up to 189.8 core-minutes in the clean-clone run of 8fcec6a and 174 to 197 in the earlier runs of 6e881a5, 994e3c0 and 9585afd, and the machine's speed alone moves the sum by about 13 %, so the margin under 200 is thin.
+The sum, 180.1 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The calibration adds 100 short model runs to each corner of the model bench and the testbench around the model to the logic bench, both well under a minute, and the logic fault reruns only the logic bench. The model bench takes 3.9 to 4.3 minutes a corner, of which its stage simulation takes about three quarters, and 4.4 to 5.2 minutes under the ladder fault, whose widened zones escape and take longer to give 2^20 bits. The same benches added up to 185.8 core-minutes in the clean-clone run of e16d9cc, 189.8 in that of 8fcec6a and 174 to 197 in the earlier runs of 6e881a5, 994e3c0 and 9585afd, and the machine's speed alone moves the sum by about 13 %, so the margin under 200 is thin.

@@ -136,50 +136,25 @@ while job < 2
     echo "vref_v = $&vref"
   end
 
+  let points = vector(cycles * frames)
+  let point_frames = first + floor(points / cycles)
+  let point_cycles = 1 + points - cycles * floor(points / cycles)
+  set fit_pin_wave = vi
   let stage = 0
   while stage < 2
-    let fit_in = vector(cycles * frames)
-    let fit_out = vector(cycles * frames)
-    let fit_d = vector(cycles * frames)
-    let k = 0
-    while k < cycles * frames
-      let f = first + floor(k / cycles)
-      let c = 1 + k - cycles * floor(k / cycles)
-      let t = 200n + f * 1u + c * 100n
-      let level = -10
-      if stage eq 0
-        let at = t - 1n
-        if c eq 1
-          meas tran level find vi at=$&at
-        else
-          meas tran level find vb at=$&at
-        end
-        let fit_in[k] = level
-        let level = -10
-        let at = t + 49n
-        meas tran level find va at=$&at
-        let fit_out[k] = level
-        let level = -10
-        let at = t + 45n
-        meas tran level find da at=$&at
-      else
-        let at = t + 49n
-        meas tran level find va at=$&at
-        let fit_in[k] = level
-        let level = -10
-        let at = t + 99n
-        meas tran level find vb at=$&at
-        let fit_out[k] = level
-        let level = -10
-        let at = t + 95n
-        meas tran level find db at=$&at
-      end
-      if level lt -5
-        let failures = failures + 1
-      end
-      let fit_d[k] = level
-      let k = k + 1
+    let fit_sampled = 200n + point_frames * 1u + point_cycles * 100n + stage * 50n
+    let fit_amplified = fit_sampled + 50n
+    let fit_pins = (point_cycles eq 1) * (stage eq 0)
+    if stage eq 0
+      set fit_in_wave = vb
+      set fit_out_wave = va
+      set fit_d_wave = da
+    else
+      set fit_in_wave = va
+      set fit_out_wave = vb
+      set fit_d_wave = db
     end
+.include $ROOT/benches/fit_points.inc
     set fit_label = "stage $&stage, fit $&job"
 .include $ROOT/benches/stage_fit.inc
     let gains[2 * job + stage] = fit_gain

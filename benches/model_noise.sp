@@ -68,11 +68,15 @@ cwsselp sselp 0 8f
 cwsseln sseln 0 8f
 
 * OPERATING POINT
-* The direct solve fails at some corners and not at others, and the gmin stepping
-* that follows drops every nodeset. Gmin stepping from the start leaves each control
-* latch of the held MDACs at 0 at every corner: loop mode, no calibration, trim code
-* 0, here and in the next stage.
+* The direct solve fails at some corners and not at others, so gmin stepping starts
+* at once and every corner takes one path. The sampling MDAC's closed latches are held
+* in loop mode, no calibration and trim code 32 by the ties of ota_network.sp, as the
+* next stage's are.
 .options noopiter
+xs_held_schematic xs.xlsel.x xs.xlcal.x xs.xlpol.x xs.xlforce.x xs.xlt5.x xs.xlt4.x
++ xs.xlt3.x xs.xlt2.x xs.xlt1.x xs.xlt0.x vdd 0 held_loop_code32
+xs_held_extracted xs.xlsel_x xs.xlcal_x xs.xlpol_x xs.xlforce_x xs.xlt5_x xs.xlt4_x
++ xs.xlt3_x xs.xlt2_x xs.xlt1_x xs.xlt0_x vdd 0 held_loop_code32
 
 * KEPT CHARGE
 * Once the top-plate switch opens, the summing node keeps Cs (vsum - vbs) + Cf (vsum
@@ -100,6 +104,13 @@ set state_error = 0
 if abs(sampled_cs - 0.05) > 1m | abs(sampled_cf - 0.05) > 1m
   echo "ERROR: Cs and Cf sample $&sampled_cs V and $&sampled_cf V, not the 0.05 V input"
   set state_error = 1
+end
+foreach held xs xnext_mdac
+.include $ROOT/benches/held_latches.inc
+  if held_code ne 32 or held_controls ne 0
+    echo "ERROR: $held holds trim code $&held_code with $&held_controls controls high"
+    set state_error = 1
+  end
 end
 
 * SAMPLED NOISE

@@ -59,7 +59,15 @@ cwoutn outn 0 20f
 
 .control
 save outp outn sump sumn xinp xinn vcm ibias xota.cmb xota.ctrl i(vbrp) i(vbrn) i(vsup) i(vota)
+save xnext_mdac.sel xnext_mdac.calon xnext_mdac.pol xnext_mdac.force xnext_mdac.t5 xnext_mdac.t4
+save xnext_mdac.t3 xnext_mdac.t2 xnext_mdac.t1 xnext_mdac.t0
 op
+set held = xnext_mdac
+.include $ROOT/benches/held_latches.inc
+if held_code ne 32 or held_controls ne 0
+  echo "ERROR: the next stage's MDAC holds trim code $&held_code with $&held_controls controls high"
+  quit 1
+end
 let cm_error_mv = 1000*(0.5*(v(outp) + v(outn)) - v(vcm))
 let supply_ua = i(vsup)*(-1e6)
 let ota_supply_ua = i(vota)*1e6

@@ -16,8 +16,8 @@ xnet_mdac vdd 0 net_in net_in net_in net_in net_selp net_seln sump sumn outn out
 + net_on net_off net_off net_off net_off net_off net_off net_on troca_mdac
 
 * NEXT STAGE
-* Its latches are closed in its sampling phase, so the operating point is pointed at
-* loop mode, no calibration and trim code 32.
+* Its control latches are closed in its sampling phase, so the operating point could
+* take either state of each (see HELD LATCHES).
 xnext_mdac vdd 0 net_in net_in outp outn next_selp next_seln next_sump next_sumn next_outp
 + next_outn refp refn vcm net_on net_off net_on net_off net_off net_on net_off net_off net_off
 + net_on net_off net_off net_off net_off net_off net_off net_on troca_mdac
@@ -25,10 +25,32 @@ xnext_ota vdd 0 net_bias next_sumn next_sump next_outp next_outn vcm net_on net_
 + net_on troca_ota
 xnext_hi vdd 0 net_off next_selp next_seln net_tap5 net_tap3 next_hi next_hib troca_comparator
 xnext_lo vdd 0 net_off next_selp next_seln net_tap3 net_tap5 next_lo next_lob troca_comparator
-.nodeset v(xnext_mdac.xlsel.x)=0 v(xnext_mdac.xlcal.x)=0 v(xnext_mdac.xlpol.x)=0
-.nodeset v(xnext_mdac.xlforce.x)=0 v(xnext_mdac.xlt5.x)={vdd} v(xnext_mdac.xlt4.x)=0
-.nodeset v(xnext_mdac.xlt3.x)=0 v(xnext_mdac.xlt2.x)=0 v(xnext_mdac.xlt1.x)=0
-.nodeset v(xnext_mdac.xlt0.x)=0
+xnext_held_schematic xnext_mdac.xlsel.x xnext_mdac.xlcal.x xnext_mdac.xlpol.x
++ xnext_mdac.xlforce.x xnext_mdac.xlt5.x xnext_mdac.xlt4.x xnext_mdac.xlt3.x
++ xnext_mdac.xlt2.x xnext_mdac.xlt1.x xnext_mdac.xlt0.x vdd 0 held_loop_code32
+xnext_held_extracted xnext_mdac.xlsel_x xnext_mdac.xlcal_x xnext_mdac.xlpol_x
++ xnext_mdac.xlforce_x xnext_mdac.xlt5_x xnext_mdac.xlt4_x xnext_mdac.xlt3_x
++ xnext_mdac.xlt2_x xnext_mdac.xlt1_x xnext_mdac.xlt0_x vdd 0 held_loop_code32
+
+* HELD LATCHES
+* A .nodeset is dropped by the gmin stepping that some corners fall back to, and then
+* every closed latch settled at 0 (trim code 0). These ties hold each latch's storage
+* node in loop mode, no calibration and trim code 32, and carry no current in that
+* state. Each MDAC gets one set of ties under the schematic's node names and one under
+* the extraction's, and the names that the netlist lacks become nodes of their own.
+* benches/held_latches.inc reads the state back at the latch outputs.
+.subckt held_loop_code32 sel cal pol force t5 t4 t3 t2 t1 t0 vdd vss
+rsel sel vss 10k
+rcal cal vss 10k
+rpol pol vss 10k
+rforce force vss 10k
+rt5 t5 vdd 10k
+rt4 t4 vss 10k
+rt3 t3 vss 10k
+rt2 t2 vss 10k
+rt1 t1 vss 10k
+rt0 t0 vss 10k
+.ends held_loop_code32
 
 * NEXT STAGE BIAS AND THRESHOLDS
 * The next OTA's bias input takes 10 uA, as from the reference, and the thresholds

@@ -303,6 +303,22 @@ proc over_slots {w} {
     return $list
 }
 
+# Each line of a group sits in its slot: from 0.25 um above base at the line pitch, or
+# at the slot's offset from base where offsets are given (lines over a row).
+proc add_lines {row group items base {offsets {}}} {
+    global line_list line_of line_pitch
+    foreach item $items {
+        lassign $item net x0 x1 slot
+        if {$offsets eq ""} {
+            set ly [expr {$base + 0.25 + $slot * $line_pitch}]
+        } else {
+            set ly [expr {$base + [lindex $offsets $slot]}]
+        }
+        lappend line_list [list $net $ly $x0 $x1]
+        dict set line_of $row,$group,$net $ly
+    }
+}
+
 set taps {}
 set y 0.0
 lappend taps [list ptap [expr {$y + 0.6}]]
@@ -311,23 +327,12 @@ set line_list {}
 set line_of [dict create]
 foreach row $row_names {
     lassign $lines($row,bottom) nbottom bottom_lines
-    set base $y
     if {$row_mode($row) eq "below"} {
         lassign $lines($row,sd) nsd sd_lines
-        foreach item $sd_lines {
-            lassign $item net x0 x1 slot
-            set ly [expr {$base + 0.25 + $slot * $line_pitch}]
-            lappend line_list [list $net $ly $x0 $x1]
-            dict set line_of $row,sd,$net $ly
-        }
+        add_lines $row sd $sd_lines $y
         set y [expr {$y + $nsd * $line_pitch + 0.3}]
     }
-    foreach item $bottom_lines {
-        lassign $item net x0 x1 slot
-        set ly [expr {$y + 0.25 + $slot * $line_pitch}]
-        lappend line_list [list $net $ly $x0 $x1]
-        dict set line_of $row,bottom,$net $ly
-    }
+    add_lines $row bottom $bottom_lines $y
     set y [expr {$y + $nbottom * $line_pitch + 0.4}]
     set e [row_extent $row]
     set cy($row) [expr {$y + $e}]
@@ -336,20 +341,10 @@ foreach row $row_names {
         lassign $lines($row,sd) nsd sd_lines
         set slots [over_slots [row_wmin $row]]
         if {$nsd > [llength $slots]} {error "row $row needs $nsd line slots, has [llength $slots]"}
-        foreach item $sd_lines {
-            lassign $item net x0 x1 slot
-            set ly [expr {$cy($row) + [lindex $slots $slot]}]
-            lappend line_list [list $net $ly $x0 $x1]
-            dict set line_of $row,sd,$net $ly
-        }
+        add_lines $row sd $sd_lines $cy($row) $slots
     }
     lassign $lines($row,top) ntop top_lines
-    foreach item $top_lines {
-        lassign $item net x0 x1 slot
-        set ly [expr {$y + 0.25 + $slot * $line_pitch}]
-        lappend line_list [list $net $ly $x0 $x1]
-        dict set line_of $row,top,$net $ly
-    }
+    add_lines $row top $top_lines $y
     set y [expr {$y + $ntop * $line_pitch + 0.4}]
     set index [lsearch $row_names $row]
     set next [lindex $row_names [expr {$index + 1}]]

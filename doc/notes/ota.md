@@ -134,3 +134,8 @@ Over the output swing at ss_hot, the open-loop DC transfer of the twelve-unit de
 - Not caused by the integration: with trtol 1 in place of 7 the stage bench at code 16 gave -0.003 and -0.0003 % at tt and 0.073 and 0.094 % at ss_cold, the same as before.
 - Cause: not isolated. A lead, not tested yet: code 32 switches 32 trim units through bit 5's trim switch (about 85 fF behind the 21 fF bridge, near 6 kOhm at tt and more at ss_cold) and code 16 sixteen units through bit 4's, so a slow path in the trim network would weigh about twice as much at code 32.
 - The row now takes the settling error at code 32, since the loaded codes lie between 30 and 35.
+
+## Held MDAC latches at trim code 0
+- Seen: on ota_loop, cm_loop and the model's noise deck the next stage's MDAC, held in its sampling phase, was meant to sit at trim code 32, but at some corners it sat at code 0. The .nodeset lines that pointed its latches at code 32 named the schematic's nodes (xlt5.x), which the reduced extraction calls xlt5_x, and the gmin stepping that some corners fall back to drops every nodeset anyway.
+- Fix: benches/ota_network.sp ties each closed latch's storage node through 10 kOhm to the level of loop mode, no calibration and trim code 32, once under each view's node names. At that state the ties carry no current. The noise deck ties its sampling MDAC in the same way. Each deck reads the held state back at the latch outputs (benches/held_latches.inc) and stops, or voids its figures, when it is not code 32.
+- With code 32 held at every corner (signoff sim of 2026-12-22 on the working tree), the differential loop's phase margin reads 78.9, 86.8, 86.8 and 75.0 deg (tt, ss_hot, ss_cold, ff_cold) and the common-mode loop's 94.9, 101.3, 103.9 and 92.7 deg. The amplify-phase noise at tt reads 241.8 uV, against 251.5 uV at code 0.

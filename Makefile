@@ -90,11 +90,14 @@ build/reduced/%.spice: build/extracted/%.spice scripts/reduce_extracted.tcl
 	mkdir -p build/reduced
 	tclsh scripts/reduce_extracted.tcl $< $@
 
-# PICTURES OF THE DRAWN BLOCKS FOR THE DATASHEET
+# PICTURES FOR THE DATASHEET
 PYTHON_EXE ?= python3
 
-plots: layout
+plots: layout cosim model reduced
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png; done
+	command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq gnuplot-nox)
+	tclsh scripts/plot_model.tcl
+	tclsh scripts/plot_return_map.tcl
 
 # MAIN JOB
 # signoff sim exits non-zero on any unmet row, so the job fails only when the

@@ -95,6 +95,11 @@ proc thresholds {pattern} {
     return [list {*}[offsets $pattern] +seed=[lindex [dict get $::patterns $pattern] 2]]
 }
 
+# PARAMETERS FOR THE DATASHEET PLOTS
+set handle [open $folder/model_parameters.txt w]
+puts $handle [join [list {*}$parameters {*}[thresholds nominal]] \n]
+close $handle
+
 # START-UP CALIBRATION
 # The controller's own search on the model's residues, from reset release, with the
 # simulated comparator offsets, at 100 fixed noise seeds so that the figure shows how

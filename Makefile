@@ -7,7 +7,7 @@ MODEL_SOURCES := rtl/troca_ctrl.sv model/troca_model.sv tb/troca_model_run.sv
 MODEL := build/model/troca_model_run
 MODEL_VVP := build/troca_model_run.vvp
 
-.PHONY: all cal-bridge-delay calibration-run cosim convert crossings dac-timing escape-check layout logic logic-test model model-test plots reduced signoff startup-ramp test clean
+.PHONY: all cal-bridge-delay calibration-run cosim convert crossings dac-timing escape-check flow layout logic logic-test model model-test plots reduced signoff startup-ramp test clean
 
 all: cosim model
 
@@ -90,6 +90,11 @@ build/reduced/%.spice: build/extracted/%.spice scripts/reduce_extracted.tcl
 	mkdir -p build/reduced
 	tclsh scripts/reduce_extracted.tcl $< $@
 
+# CONTROLLER THROUGH THE STOCK FLOW
+# The same script is signoff's flow bench, which runs it in its own folder.
+flow:
+	tclsh flow/flow.tcl
+
 # PICTURES FOR THE DATASHEET
 PYTHON_EXE ?= python3
 
@@ -138,4 +143,4 @@ signoff: cosim model layout reduced
 test: logic-test model-test signoff
 
 clean:
-	rm -rf $(COSIM) $(LOGIC_TB) $(LOGIC_BENCH) $(MODEL_VVP) build/model build/signoff build/escape build/convert
+	rm -rf $(COSIM) $(LOGIC_TB) $(LOGIC_BENCH) $(MODEL_VVP) build/model build/signoff build/escape build/convert build/flow

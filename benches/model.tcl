@@ -143,11 +143,20 @@ puts "trim_search_far = $far"
 
 # RANDOM STREAM
 # 2^20 decimated bits in each pattern; the rows take the worse of the two mismatch
-# patterns, and the nominal stream stands on its own.
+# patterns, and the nominal stream stands on its own. A stream that escapes too often
+# to give its bits within the model's cycle bound has no figures, so the rows that take
+# it stay unmeasured and fail, while the other streams' rows are still judged.
 foreach pattern {nominal widening narrowing} {
     set file $folder/stream_$pattern.bits
     file delete $file
-    puts [deck::run_model [list +job=generate +bits=[expr {1 << 20}] +out=$file {*}$parameters {*}[thresholds $pattern]]]
+    if {[catch {deck::run_model [list +job=generate +bits=[expr {1 << 20}] +out=$file {*}$parameters {*}[thresholds $pattern]]} result]} {
+        if {![regexp {only \d+ bits after \d+ cycles} $result shortfall]} {
+            error $result
+        }
+        puts "stream $pattern: no figures, $shortfall"
+        continue
+    }
+    puts $result
     set bits [troca::read_bits $file]
     set bias($pattern) [expr {abs([troca::bias $bits])}]
     lassign [troca::largest_autocorrelation $bits 8] lag correlation
@@ -156,8 +165,10 @@ foreach pattern {nominal widening narrowing} {
     puts "autocorrelation_$pattern = $autocorrelation($pattern)"
     puts "autocorrelation_lag_$pattern = $lag"
 }
-puts "bias = [expr {max($bias(widening), $bias(narrowing))}]"
-puts "autocorrelation = [expr {max($autocorrelation(widening), $autocorrelation(narrowing))}]"
+if {[info exists bias(widening)] && [info exists bias(narrowing)]} {
+    puts "bias = [expr {max($bias(widening), $bias(narrowing))}]"
+    puts "autocorrelation = [expr {max($autocorrelation(widening), $autocorrelation(narrowing))}]"
+}
 
 # SNDR
 # A sine of 0.47 V (-0.5 dB of full scale) in bin 1031 of 4096 conversions, with the

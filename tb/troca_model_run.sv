@@ -118,7 +118,7 @@ module troca_model_run;
   // The input seeds the loop once at the mode change; each decimated bit then takes
   // four raw bits, so 2^20 bits take about 2^21 cycles. Every escape restarts the
   // collection after a discard, and a loop that escapes often takes many times
-  // longer, so the cycles are bounded at 64 a bit.
+  // longer, so the cycles are bounded at 32 a bit.
   task automatic generate_bits();
     int file, taken, cycles, escapes;
     string line;
@@ -143,7 +143,7 @@ module troca_model_run;
           line = "";
         end
       end
-      if (cycles > 64 * bits) begin
+      if (cycles > 32 * bits) begin
         $fclose(file);
         argument_error($sformatf("only %0d bits after %0d cycles", taken, cycles));
       end

@@ -25,12 +25,13 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 | spice/ | the blocks as SPICE subcircuits: troca_bias, troca_ota, troca_comparator, troca_mdac, troca_clockgen, troca_ladder (leaves), troca_stage and troca_loop (parents) |
 | layout/ | Magic scripts that draw troca_ota and troca_mdac (`make layout` writes build/gds) |
 | rtl/troca_ctrl.sv | the controller: start-up calibration, frame sequencing, RSD correction, generate mode, escape and reseed, trim load |
+| flow/ | the controller through the stock OpenROAD flow on sky130hd: configuration, constraints and the script that runs it and times the routed design at the slow and fast corners (`make flow`) |
 | model/ | the real-number loop model (troca_model.sv), and the random stream's estimators and the SNDR measurement in Tcl |
 | tb/ | the controller's unit testbench and its self-checking testbench around the model (`make logic`), its single-vector wrapper for ngspice's d_cosim, and the run of the controller around the model |
 | benches/ | ngspice decks, one a bench, the control-language includes that several decks share, and the command benches convert and model (Tcl) with the deck runner they share |
 | signoff/ | the sign-off configurations (the IP in troca.toml, the drawn blocks in troca_ota.toml and troca_mdac.toml), the locked limits and the list of open items (signoff/pending) |
 | tests/ | the calibration search sweep, the estimators', SNDR and model-image tests (`make model-test`), their cases in tests/cases, and in tests/faults the planted faults, each a patch that a [[fault]] applies to a copy of the project |
-| scripts/ | run-time table of a sign-off run, the crossing runs, the DAC-timing runs, the calibration runs on transistors, the layout pictures, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
+| scripts/ | run-time table of a sign-off run, the crossing runs, the DAC-timing runs, the calibration runs on transistors, the datasheet's plots, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
 | doc/ | datasheet, design review table, design notes, crossing runs and plots |
 
 ## Results
@@ -79,7 +80,7 @@ The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-
 
 ## Tools
 
-The project needs the `signoff` command installed on this machine, which judges every figure against the specification's limits, and runs DRC, LVS and extraction of the drawn blocks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The other tools are ngspice 45 with d_cosim, Icarus Verilog 13, Verilator (which compiles the model for its long stream runs; .ci/run installs it with g++ from the distribution when it is missing), Magic, Netgen and KLayout (whose Python module draws the layout pictures), and the sky130A PDK under PDK_ROOT.
+The project needs the `signoff` command installed on this machine, which judges every figure against the specification's limits, and runs DRC, LVS and extraction of the drawn blocks. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending. The other tools are ngspice 45 with d_cosim, Icarus Verilog 13, Verilator (which compiles the model for its long stream runs; .ci/run installs it with g++ from the distribution when it is missing), Magic, Netgen and KLayout (whose Python module draws the layout pictures), Yosys and OpenROAD through OpenROAD-flow-scripts under FLOW_HOME, gnuplot for the datasheet's plots (`make plots` installs it from the distribution), and the sky130A PDK under PDK_ROOT.
 
 ## Commands
 
@@ -91,4 +92,4 @@ The whole test, as CI runs it (controller testbenches, the model's own tests, th
 
     make test
 
-Outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, `make dac-timing` measures stage A's DAC drive against the amplify phase for decisions at the thresholds and writes doc/dac_timing.md, `make escape-check` seeds generate mode beyond full scale, `make cal-bridge-delay`, `make startup-ramp` and `make calibration-run` run the start-up calibration on transistors and write doc/calibration_runs.md, and `make plots` draws the layout pictures in doc/plots.
+Outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, `make dac-timing` measures stage A's DAC drive against the amplify phase for decisions at the thresholds and writes doc/dac_timing.md, `make escape-check` seeds generate mode beyond full scale, `make cal-bridge-delay`, `make startup-ramp` and `make calibration-run` run the start-up calibration on transistors and write doc/calibration_runs.md, `make flow` runs the controller's flow on its own, and `make plots` draws the datasheet's plots in doc/plots from a model and a generate run at tt.

@@ -2,49 +2,210 @@
 
 TROCA converts a differential input of 1 Vpp full scale into a 9-bit code at 1 MS/s, and the same loop, left closed, gives random bits at 20 Mbit/s raw and 5 Mbit/s after decimation. It runs from 1.62 to 1.98 V over -40 to 125 C on SKY130, from a 10 MHz clock and three references (refp 1.15 V, refn 0.65 V, vcm 0.9 V).
 
-Every figure here is from ngspice. The OTA and the MDAC are drawn (layout/) and every loop bench simulates their extracted netlists (capacitance only) in both stages, as scripts/reduce_extracted.tcl reduces them: the gate fingers that Magic writes one by one are written as one instance of one finger's width with m the count, and wiring coupling under 0.1 fF is moved to ground at both nets except on the summing nodes, trim bridges, OTA inputs and outputs. signoff matches the reduced netlists against the schematics, and the drawn blocks' own configurations judge Magic's full netlists. The bias, comparators and clock generator are schematic netlists with estimated wire loads, and so are the wires between blocks. The random stream, SNDR and the model's codes come from the real-number model (model/troca_model.sv) around the controller's RTL, whose parameters the model bench takes from block simulations at the same corner (section Model).
+- 9-bit cyclic ADC, 1 MS/s, one frame of 10 clock cycles a conversion
+- true random number source from the same loop, 5 Mbit/s after parity-of-4 decimation
+- start-up calibration of each stage's interstage gain, done within 369 clock cycles of reset release
+- two 1.5-bit RSD flip-around stages with a 6-bit trim of the feedback capacitor
+- folded-cascode OTAs with switched-capacitor common-mode feedback, StrongARM comparators, beta-multiplier bias
+- synthesisable controller for calibration, sequencing, RSD correction and decimation
+
+## Design
+
+The loop has two identical stages, A and B. Each stage is an MDAC (sampling capacitor Cs, feedback capacitor Cf with its trim array, switches and a 3-level DAC), a fully differential OTA and two comparators at +Vref/4 and -Vref/4. Stage A amplifies while B samples, and B amplifies while A samples, so one residue goes round the loop once a clock period and is doubled twice. A stage's output is
+
+    out = 2 in - D Vref,    D in {-1, 0, +1}
+
+where D is the stage's decision on its input. The thresholds come from a resistor ladder across refp and refn (taps at 3/8 and 5/8), and the two non-overlapping phases from a clock generator with early phases for bottom-plate sampling.
+
+```
+            vinp/vinn (1 kOhm)                refp refn vcm (50 Ohm)
+                  |                                 |
+   +------------- v ---------------+   +----------- v ----------------+
+   | stage A: mdac + ota + 2 comps |-->| stage B: mdac + ota + 2 comps |--+
+   +-------------------------------+   +------------------------------+  |
+        ^  loop input (mode switch in A's MDAC)                           |
+        +-----------------------------------------------------------------+
+   clk --> troca_clockgen --> p1 p2 p1e p2e and complements to both stages
+   troca_bias --> 10 uA to each OTA      ladder --> vcm +- 62.5 mV thresholds
+   a_hi a_lo b_hi b_lo --> troca_ctrl --> sel_in cal_a cal_b cal_pol trim_a trim_b
+```
+
+### Convert mode
+
+A frame is 10 clock cycles. Stage A takes the input in the second half of cycle 0 (sel_in high), and the loop then gives eight decisions D1 to D8 on alternate stages by the falling edge of cycle 4. The controller adds them with RSD weights, so the code is
+
+    code = 256 + sum(Dk 2^(8 - k)),  k = 1 to 8
+
+from 1 to 511, and one LSB is Vref/256 = 1.953 mV. The code is valid with code_valid for one cycle, in cycle 5 of the same frame. The loop runs free for the rest of the frame.
+
+### Generate mode
+
+Stage A takes one seed from the input, and the loop then stays closed and iterates the piecewise-affine map x' = 2x - D Vref. Each stage decides once a cycle, and each decision gives the raw bit hi XOR lo. An output bit is the parity of four raw bits 8 positions apart, so the output rate is a quarter of the 20 Mbit/s raw rate. After every seed the first 16 raw bits are dropped. Two successive equal non-zero decisions mean that the residue has left the map's invariant interval (+-Vref/2). The controller then reseeds stage A with one sample in the calibration arrangement, whose residue is a few mV, and pulses escape.
+
+### Start-up calibration
+
+After reset release the controller trims both stages on its own and raises cal_done. It waits 128 cycles for the bias and the common-mode loops, then measures stage A and then stage B in eight pairs of windows each. A window takes one charge-redistribution sample of the stage (cal_a or cal_b for one cycle, with the DAC forced to zero in the following amplify phase) and converts its residue over twelve RSD passes. The two windows of a pair use the two arrangements of the capacitors (cal_pol low, then high) at one trim code, and their difference, about 2^13 (Cs/Cf - 1), cancels the stage's offset. Six pairs set the trim bits MSB first, and the last two measure the search's code c and c + 1 again to round to the nearer one. trim_load writes both codes from trim_in at any time and raises cal_done at once, which ends or forestalls the calibration. A reset starts again with the wait.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| clk | input | 10 MHz, 50 % duty; p1 follows it high, p2 low |
-| vinp, vinn | input | differential input, 0.9 V common mode, driven through 1 kOhm |
-| refp, refn, vcm | input | references, driven through 50 Ohm |
-| sel_in, cal_a, cal_b, cal_pol | input | controls from troca_ctrl, latched in each stage's amplify phase |
-| trim_a[5:0], trim_b[5:0] | input | feedback-capacitor trim of each stage, code 32 nominal |
-| a_hi, a_lo, b_hi, b_lo | output | comparator decisions of stages A and B, held by SR latches |
+The analog loop (spice/troca_loop.sp). Voltages are to vss. Every figure of this datasheet was taken with the default conditions.
 
-The controller (rtl/troca_ctrl.sv) adds clk, rst_n, mode, trim_load and trim_in[11:0] as inputs, and code[8:0], code_valid, rnd_bit, rnd_valid, cal_done and escape as outputs.
+| Pin | Direction | Legal range | Default condition | Function |
+|---|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | 1.8 V, -40 to 125 C | analog and clock supply |
+| vss | supply | 0 V | | ground |
+| clk | input | 0 to vdd, 50 % duty, 10 MHz | 0.5 ns edges through 50 Ohm | p1 follows it high, p2 low |
+| vinp, vinn | input | 0.65 to 1.15 V each, 0.9 V common mode (1 Vpp differential full scale) | through 1 kOhm | differential input, sampled by stage A |
+| refp | input | 1.15 V | through 50 Ohm | upper reference, top of the threshold ladder |
+| refn | input | 0.65 V | through 50 Ohm | lower reference, bottom of the ladder |
+| vcm | input | 0.9 V | through 50 Ohm | common mode of the OTAs and the sampled signal |
+| sel_in, cal_a, cal_b, cal_pol | input | 0 or vdd | kit buffer (buf_2) from troca_ctrl | controls, latched in each stage's amplify phase |
+| trim_a5 to trim_a0, trim_b5 to trim_b0 | input | 0 or vdd | kit buffer (buf_2) from troca_ctrl | trim code of each stage's feedback capacitor, 32 nominal |
+| a_hi, a_lo, b_hi, b_lo | output | 0 or vdd | the controller's input bridge | comparator decisions of stages A and B, held by SR latches |
 
-## Operation
+## Controller
 
-In convert mode a frame is 10 clock cycles. Stage A samples the input in the second half of cycle 0, and the decisions D1 to D8 alternate between the stages. The code is 256 + sum(Dk 2^(8-k)) and is valid from cycle 5 of the same frame (code_valid for one cycle). One LSB is Vref/256 = 1.953 mV.
+rtl/troca_ctrl.sv, one clock domain on clk, with registers on both edges and an asynchronous active-low reset.
 
-In generate mode stage A takes one seed sample from the input, and the loop then runs closed. Each stage decides once a cycle, and each decision gives the raw bit hi XOR lo. An output bit is the parity of four raw bits 8 positions apart. After every seed the first 16 raw bits are dropped and rnd_valid stays low until the parity logic holds only later bits. Two successive equal non-zero decisions mean the residue has left the map's invariant interval; the controller then reseeds stage A with one sample in the calibration arrangement and pulses escape.
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| clk | 1 | input | 10 MHz clock |
+| rst_n | 1 | input | asynchronous reset, active low; its release starts the calibration |
+| mode | 1 | input | 0 convert, 1 generate; ignored until cal_done |
+| trim_load | 1 | input | loads trim_in into both trim codes and raises cal_done |
+| trim_in | 12 | input | [5:0] stage A's code, [11:6] stage B's code |
+| a_hi, a_lo | 1 each | input | stage A's comparators, taken at the falling edge |
+| b_hi, b_lo | 1 each | input | stage B's comparators, taken at the rising edge |
+| sel_in | 1 | output | stage A samples the input pins in the coming cycle (frame start or seed) |
+| cal_a, cal_b | 1 each | output | one calibration sample of stage A (from a rising edge) or B (from a falling edge); cal_a also reseeds generate mode |
+| cal_pol | 1 | output | capacitor arrangement of the calibration sample |
+| trim_a, trim_b | 6 each | output | trim codes of the two stages |
+| code | 9 | output | conversion result, held until the next one |
+| code_valid | 1 | output | high for one cycle when code is new |
+| rnd_bit, rnd_valid | 1 each | output | decimated random bit and its strobe; rnd_valid stays low until cal_done |
+| cal_done | 1 | output | the calibration has ended or trim_load was seen |
+| escape | 1 | output | pulse when generate mode reseeds after an escape |
 
-## Start-up calibration
+Reset values are mode-independent: trim codes 32, code 256, every strobe low, cal_done low.
 
-After reset release the controller trims both stages on its own and raises cal_done. It waits 128 cycles for the bias and the common-mode loops, then measures stage A and then stage B in eight pairs of windows each. A pair takes one charge-redistribution sample of the stage (cal_a or cal_b for one cycle, with the DAC forced to zero in the following amplify phase) in each arrangement (cal_pol low, then high) at one trim code, and the loop converts each residue over twelve RSD passes. The difference of the two conversions, about 2^13 (Cs/Cf - 1), sets one trim bit, MSB first, and the last two pairs measure the search's code c and c + 1 again to round to the nearer one.
-
-| Cycles after reset release | Activity |
+| Control state | Result |
 |---|---|
-| 0 to 127 | wait; the sequencer runs with the reset trims (32, 32), and codes are given |
-| 128 to 247 | stage A: pairs of windows of 7 and 8 cycles |
-| 248 to 367 | stage B, with stage A at its found code |
-| 368 | trim_a and trim_b final, cal_done high; the first frame or seed follows in cycle 369 |
+| after rst_n rises | 128 cycles of wait, 240 cycles of calibration, then cal_done; frames or the first seed follow in cycle 369 |
+| mode = 0 after cal_done | a frame every 10 cycles, code_valid in cycle 5 of each |
+| mode = 1 after cal_done | one seed, then 8 random bits every 16 cycles once the first 16 raw bits after the seed are dropped |
+| mode changed | the running frame ends, and the new mode starts at the next edge (a seed, or a frame) |
+| trim_load = 1 | both trims from trim_in at the next rising edge, cal_done high, calibration ended |
 
-| Signal | During the calibration (cycles 128 to 367) |
-|---|---|
-| cal_a | high for one cycle from a rising edge, once a window of stage A |
-| cal_b | high for one cycle from a falling edge, once a window of stage B |
-| cal_pol | low in the first window of a pair and high in the second, low outside the calibration |
-| trim_a, trim_b | the code under test in the stage being measured |
-| sel_in, code_valid, escape | low; mode is ignored until cal_done |
-| rnd_valid | low until cal_done, in either mode |
+## Timing
 
-trim_load writes both codes from trim_in and raises cal_done at once, which ends or forestalls the calibration. The transistor benches load in this way the code that they compute from each run's measured gain G and DAC step VD at two codes, since VD/G = Vref Cs/(Cs + Cf) whatever the OTA's gain, and the code nearest Cf = Cs. A reset starts again with the wait. The calibration notes give the window timing (One pair of windows) and the search step by step (The search).
+One conversion frame in convert mode. A samples in p2 (clk low), amplifies in p1 (clk high) and decides at the start of p1, B the other way round.
+
+```
+cycle        0     1     2     3     4     5     6     7     8     9     0
+clk          /--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__
+sel_in       ------\_____________________________________________________/-----
+A samples       vin
+A decides          D1    D3    D5    D7
+B decides             D2    D4    D6    D8
+code_valid   ______________________________/-----\_____________________________
+code         ==== previous ================X====== new =========================
+```
+
+The calibration after reset release, and one pair of windows inside it (stage A; stage B is the same, with cal_b from the falling edge):
+
+```
+cycle        0 to 127     128 to 247          248 to 367          368
+activity     wait         stage A, 8 pairs    stage B, 8 pairs    cal_done rises
+trim_a       32           trial codes         found               found
+trim_b       32           32                  trial codes         found
+
+pair cycle   0  1  2  3  4  5  6  7  8  9  10 11 12 13 14 15
+window       0                    1                       0
+cal_a        ---\_________________/--\____________________/--
+cal_pol      _____________________/-----------------------\__
+trim_a       c                                            next
+```
+
+During the calibration sel_in, code_valid and escape stay low, mode is ignored, and rnd_valid stays low until cal_done in either mode. The calibration notes give the window timing and the search step by step.
+
+## Results
+
+Every figure below is from the clean-clone .ci/run of 2026-12-22 on commit e0f8bc5 (36.5 minutes on 8 cores with an empty HOME, exit 0). It gave SIGNOFF OPEN on signoff/troca.toml, with 29 of 36 spec items passed and every other one listed in signoff/pending, and its faults check caught all three faults (the ladder segment, the calibration's rounding and the bias start-up device). troca_ota.toml and troca_mdac.toml each gave SIGNOFF PASS (DRC, LVS and the layout fault). Every figure equals that of the clean-clone run of 1eaf141 an hour earlier (values.csv compared row by row), whose faults check missed the ladder fault at ff_cold (model notes, Ladder fault and the stream). The tables are generated by scripts/datasheet_tables.tcl from that run's output folder, and every figure in them is one that a bench printed. The Source column says what was simulated:
+
+- layout: ngspice on the whole loop (or one stage and its load) with the drawn OTA and MDAC of both stages as their reduced extraction (capacitance only, fingers as m, scripts/reduce_extracted.tcl), and the bias, comparators, clock generator, ladder and the controller's kit buffers as schematics with estimated wire loads. signoff matches the reduced netlists against the schematics, and the drawn blocks' own configurations judge Magic's full netlists.
+- schematic: the block's own bench on its schematic netlist, with its real load.
+- layout (model bench) and layout (.noise): block simulations that the model bench runs at each corner on the same netlists as layout.
+- model: the real-number model (model/troca_model.sv) around the controller's RTL, with the parameters that the model bench takes from those block simulations at the same corner.
+- RTL, RTL in ngspice and routed layout: the controller in Icarus, through ngspice's d_cosim bridges and kit buffers, and through the stock OpenROAD flow.
+
+The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, high passives), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_cold (ff, 1.98 V, -40 C, low passives). The mismatch rows are fixed-seed samples at tt. A limit marked budget is the plan's, held by an own row of the project.
+
+| Figure | Source | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Interstage gain after trim, stage A / B | layout | 1.9981 / 1.9980 | 1.9997 / 1.9984 | 1.9984 / 1.9981 | 1.9995 / 1.9991 | 1.996 to 2.004 |
+| Trim code loaded, A / B | layout | 33 / 33 | 30 / 31 | 30 / 30 | 34 / 34 | 0 to 63 |
+| Largest code error of the eight DC inputs (LSB) | layout | 1 | 1 | 0 | 1 | 2 |
+| Frames whose first decision disagrees with the input's zone | layout | 0 | 0 | 0 | 0 | 0 |
+| Model codes less transistor codes, largest on the nine inputs (LSB) | model against layout | 1 | 1 | 0 | 1 | 1 |
+| Power in convert mode (mW) | layout | 1.89 | 1.74 | 1.19 | 2.17 | 5 at tt |
+| Interstage gain over 10 mismatch samples, both stages (stage bench) | layout | 1.9978 to 1.9992 |  |  |  | 1.996 to 2.004 |
+| Generate mode, raw fraction of ones over 100 cycles | layout | 0.485 | 0.455 | 0.515 | 0.450 | 0.38 to 0.62 |
+| Generate mode, escapes in those cycles | layout | 0 | 0 | 0 | 0 |  |
+| Generate mode, longest run at a rail (cycles) | layout | 0 | 0 | 0 | 0 | 8 |
+| OTA phase margin, amplify phase with the drawn MDACs as load (deg) | layout | 78.9 | 86.8 | 86.8 | 75.0 | 55 |
+| OTA unity-gain frequency (MHz) | layout | 38.0 | 32.2 | 41.5 | 47.3 |  |
+| OTA DC gain (dB) | layout | 79.1 | 76.5 | 77.5 | 79.3 | 72 (budget) |
+| OTA output common mode less vcm (mV) | layout | -0.10 | 0.67 | -0.10 | -0.09 | -10 to 10 |
+| OTA input-referred noise, amplify phase (uV rms) | layout | 153 | 196 | 170 | 131 | 250 (budget) |
+| Common-mode loop phase margin (deg) | layout | 94.9 | 101.3 | 103.9 | 92.7 | 45 |
+| Bias current (uA) | schematic | 10.5 | 10.8 | 7.3 | 11.0 | 10 +-35 % (budget) |
+| Bias start-up after the supply's 90 % point, 10 us and 1 ms ramps (us) | schematic | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 10 |
+| Settling error at 10 MHz against half rate, code 32, A / B (%) | layout (model bench) | 0.003 / -0.000 | 0.048 / 0.016 | 0.134 / 0.164 | -0.005 / -0.000 | -0.02 to 0.02 |
+| Calibration residue against m Vref, largest at codes 16 and 32 (mV) | layout (model bench) | 0.32 | 0.20 | 0.60 | 0.17 | 0.5 |
+| Calibration residue at code 22, one arrangement, 0.2 V input (mV) | layout | 5.34 | 4.59 | 4.39 | 6.04 | 2.5 to 8.5 |
+| Comparator decision at 5 mV overdrive (ns) | schematic | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 (budget) |
+| Comparator offset, sigma over 20 mismatch samples (mV) | schematic | 12.3 |  |  |  | 5 (budget) |
+| Non-overlap gap between p1 and p2 (ns) | schematic | 1.39 | 1.98 | 2.31 | 1.04 | 0.8 to 3 |
+| Lead of the early phases (ns) | schematic | 0.59 | 0.91 | 0.95 | 0.41 | 0.3 |
+| Switch resistance, worst over 0.65 to 1.15 V (Ohm) | schematic | 473 | 765 | 1517 | 192 | 2000 |
+| Controller frames with a wrong code through the co-simulation bridges | RTL in ngspice | 0 | 0 | 0 | 0 | 0 |
+| Controller testbench around the model, failed checks / unknown outputs | RTL | 0 / 0 |  |  |  | 0 |
+| Controller unit testbench, failed checks | RTL | 0 |  |  |  | 0 |
+| Controller routing violations | routed layout | 0 |  |  |  | 0 |
+| Controller setup slack, slow / fast Liberty, 5 % derate (ns) | routed layout | 6.976 / 8.806 |  |  |  | 0 |
+| Controller hold slack, slow / fast Liberty, 5 % derate (ns) | routed layout | 0.654 / 0.148 |  |  |  | 0 |
+
+Notes on the results:
+
+- Missed, and listed in signoff/pending with their attempts: the settling error at ss_hot and ss_cold and the calibration residue against m Vref at ss_cold (both from the settling of the next stage's sampling path), the comparator's decision time at ss_hot and ss_cold and its offset, the calibration search at tt (stage B two codes away in 8 start-ups of 100, design review F3), and the random stream's rows in the widened pattern (design review E1).
+- Generate mode's 100 cycles fall inside the calibration's 128-cycle wait, so the loop runs at the reset trims (32, 32). The loop is chaotic, so the orbit, and with it the fraction of ones, moves whenever the netlist's order changes the time steps.
+- The power row takes every supply and reference pin in convert mode. Generate mode runs the same circuits at the same clock and was not measured apart.
+- rst_n is asynchronous and has no synchroniser in the controller. The flow times its release against the rising edge, so the host must release it on that edge or add a two-flop synchroniser.
+
+## Noise
+
+ngspice's devices are silent in transient, so no transient figure includes noise. The noise is an estimate from .noise on held phases (benches/model_noise.sp), with every held MDAC in loop mode at trim code 32:
+
+- The charge that Cs, Cf and the trim bridge keep when the top plates open, referred to the stage input, against 2kT/C of 116 uV rms for the nominal 611 fF at 27 C.
+- The amplify phase's noise at the OTA's output as the next stage keeps it, less that stage's own kT/C.
+- One stage input-referred is the root sum of squares of the first and of the second over the gain of 2, inside the plan's 250 uV budget at every corner (model table).
+
+The model adds both to every amplification as one Gaussian sample from a fixed seed, so the SNDR and the stream include them. At 1 LSB of 1.953 mV the stage noise is about 0.08 LSB rms.
+
+## Power and figures of merit
+
+At tt the whole IP draws 1.89 mW in convert mode at 1 MS/s. With the model's SNDR of 54.8 dB (8.8 effective bits) that is a Walden figure of 4.2 pJ a conversion step. The OTAs take most of it (about 0.49 mA each at tt, 1.5 times the plan's 0.3 mA, which buys their settling at ss_cold). As a random source the same power gives 95 pJ a raw bit at 20 Mbit/s and 378 pJ a decimated bit at 5 Mbit/s.
+
+| Design | Kind | Rate | Power | Resolution or quality | Energy |
+|---|---|---|---|---|---|
+| TROCA (SKY130, OTA and MDAC extracted, SNDR from the model) | 9-bit cyclic | 1 MS/s | 1.89 mW | 8.8 ENOB | 4.2 pJ/step |
+| TROCA as a random source | chaotic map | 5 Mbit/s decimated | 1.89 mW (convert mode) | bias and autocorrelation from the model | 378 pJ/bit |
+| SUN_SAR9B (Wulff, SKY130, schematic) | 9-bit SAR | 8 MS/s | 183 uW | 8.08 ENOB without device noise | 85 fJ/step |
+| TT06 SAR (Wulff, SKY130, extracted) | 8-bit SAR | 8 MS/s | about 84 uW | 6.8 ENOB | 93 fJ/step |
+| Differential current-mode chaos RNG (IEEE TVLSI, 2008) | chaos TRNG, 90 nm | 25 Mbit/s | 0.8 mW | FIPS 140-2 on hardware | 32 pJ/bit |
+| Piecewise-affine Markov map RNG (0.35 um) | chaos TRNG | 40 Mbit/s | 29 mW | NIST SP 800-22 | 725 pJ/bit |
+
+A SAR converter of the same resolution spends far less, because TROCA's two OTAs settle a residue twice every clock period whatever the mode. The cyclic loop buys the random source and a small area instead. The other designs' figures are their authors' and were not rerun here.
 
 ## Drawn blocks
 
@@ -52,91 +213,65 @@ trim_load writes both codes from trim_in and raises cal_done at once, which ends
 |---|---|---|---|---|
 | troca_ota | 110.1 x 163.3 | clean (KLayout and Magic) | 73 devices, 12 ports | open-loop DC gain with its load, 72 dB or more |
 | troca_mdac | 202.6 x 141.5 | clean (KLayout and Magic) | 304 devices, 32 ports | Cf/Cs at trim code 32 within 1 %, summing-node to own-output coupling within 0.1 fF |
+| troca_ctrl (flow) | 171.6 x 171.6 | routed with no violation | not run (the flow's make lvs fails as installed) | setup and hold slack at slow and fast corners with a 5 % derate |
 
-Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, with the 6-bit trim array and its bridge beside them and the P and N halves mirrored. The OTA's input pair, tail units and sink units are common-centroid rows. Pictures: doc/plots/troca_ota_layout.png and doc/plots/troca_mdac_layout.png (`make plots`, from the GDS that `make layout` writes).
-
-## Results
-
-Figures from the bench logs of the clean-clone .ci/run of 2026-12-21 on commit e16d9cc (ngspice on the reduced extraction of the OTA and MDAC, fingers as m, and the schematic bias, comparators, clock generator and ladder). The run took 28.8 minutes on 8 cores with an empty HOME, exit 0, with SIGNOFF OPEN on signoff/troca.toml (26 of 36 items passed, every other one listed in signoff/pending, and both faults caught, the ladder's and the calibration's logic fault) and SIGNOFF PASS on both drawn blocks (DRC, LVS, and the layout fault caught). The rows of the controller's flow are not measured yet, and every miss stands in signoff/pending. Against the previous clean-clone run (commit 8fcec6a) every figure of the transistor benches is the same except generate mode's fraction of ones.
-
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| Interstage gain after trim, stage A / B (convert) | 1.9981 / 1.9980 | 1.9997 / 1.9984 | 1.9984 / 1.9981 | 1.9995 / 1.9991 | 1.996 to 2.004 |
-| Trim code loaded, A / B (convert) | 33 / 33 | 30 / 31 | 30 / 30 | 34 / 34 | 0 to 63 |
-| Largest code error of the eight DC inputs (LSB) | 1 | 1 | 0 | 1 | 2 |
-| Largest difference of the model's codes from the transistors' on the nine inputs (LSB) | 1 | 1 | 0 | 1 | 1 |
-| Interstage gain over 10 mismatch samples (stage bench) | 1.9978 to 1.9992 | | | | 1.996 to 2.004 |
-| Raw fraction of ones over 100 cycles | 0.485 | 0.455 | 0.515 | 0.45 | 0.38 to 0.62 |
-| Escapes in those 100 cycles | 0 | 0 | 0 | 0 |  |
-| Longest run at a rail (cycles) | 0 | 0 | 0 | 0 | 8 |
-| OTA phase margin with the drawn MDAC as its load (deg) | 77.3 | 84.4 | 84.4 | 73.7 | 55 |
-| OTA unity-gain frequency (MHz) | 40.3 | 33.8 | 42.0 | 49.9 |  |
-| OTA DC gain (dB) | 79.1 | 76.5 | 77.5 | 79.3 | 72 (budget) |
-| Common-mode loop phase margin (deg) | 94.4 | 100.4 | 102.3 | 92.4 | 45 |
-| Bias current (uA) | 10.5 | 10.8 | 7.3 | 11.0 | 10 +-35 % (budget) |
-| Bias start-up after the supply's 90 % point (us) | 0 | 0 | 0 | 0 | 10 |
-| Settling error at 10 MHz against half rate, code 32, A / B (%) (model bench) | 0.003 / -0.000 | 0.048 / 0.016 | 0.134 / 0.164 | -0.005 / -0.000 | 0.02 (missed at ss_hot and ss_cold) |
-| Calibration residue against m Vref, worse of codes 16 and 32, A / B (mV) (model bench) | 0.24 / 0.32 | 0.07 / 0.20 | 0.15 / 0.60 | 0.01 / 0.17 | 0.5 (missed at ss_cold) |
-| Calibration residue at code 22, one arrangement, 0.2 V at the input (mV) | 5.34 | 4.59 | 4.39 | 6.04 | 2.5 to 8.5 |
-| Comparator decision at 5 mV (ns) | 1.37 | 2.11 | 1.80 | 0.95 | 1.5 (budget, missed) |
-| Comparator offset, sigma over 20 samples (mV) | 12.3 | | | | 5 (budget, missed) |
-| Non-overlap gap (ns) | 1.39 | 1.98 | 2.31 | 1.04 | 0.8 to 3 |
-| Early-phase lead (ns) | 0.59 | 0.91 | 0.95 | 0.41 | 0.3 |
-| Switch resistance, worst over 0.65 to 1.15 V (Ohm) | 473 | 765 | 1517 | 192 | 2000 |
-| Power in convert mode (mW) | 1.89 | 1.74 | 1.19 | 2.17 | 5 at tt |
-
-The mismatch row judges the stage bench's ten samples at tt, both stages in each: A gives 1.9978 to 1.9990 and B 1.9982 to 1.9992. Generate mode is chaotic, so its 100 cycles follow another orbit whenever the netlist's order changes the time steps. Its fraction of ones moved from 0.435 to 0.535 in the previous run to 0.45 to 0.515 here. The controller's cal_b now comes from a register that leaves reset at the first falling clock edge, so the bridge holds it at mid-supply for the first 150 ns where it was tied low, and the time steps of the first cycles change. The settling error and the calibration residues are now taken by the model bench's stage simulation at codes 16 and 32, with xmu 0.4 (loop notes), where the stage bench took them at code 32 and at the loaded code.
-
-Noise. ngspice's devices are silent in transient, so no transient figure includes noise, and the noise is an estimate from .noise on held phases (benches/model_noise.sp). The charge that Cs, Cf and the trim bridge keep when the top plates open gives 103 uV rms differential at the stage input at tt (78 to 109 uV over the corners, against 2kT/C of 116 uV for the nominal 611 fF). The amplify phase leaves 252 uV rms at the output as the next stage keeps it (172 to 254 uV). One stage is then 163 uV rms input-referred at a gain of 2 (116 to 167 uV), inside the plan's 250 uV. The model adds both to every amplification as one Gaussian sample.
-
-Power. The OTAs draw about 0.49 mA each at tt, 1.5 times the plan's 0.3 mA, which buys their settling at ss_cold.
-
-Corner crossings outside CI are in doc/crossings.md, and stage A's DAC drive against the amplify phase for decisions at the thresholds in doc/dac_timing.md.
+Cs and Cf of each side are a 2 x 2 common centroid inside a ring of dummies, with the 6-bit trim array and its bridge beside them and the P and N halves mirrored. The OTA's input pair, tail units and sink units are common-centroid rows. The controller is about 1,140 cells after synthesis and 1,264 placed logic cells after the flow's repairs, at 40 % core utilisation (flow notes).
 
 ## Model
 
-The model bench runs three block simulations at each corner, through the corner's models and the drawn blocks' reduced extraction: the loop at 10 MHz with stage fits at trim codes 16 and 32, the calibration residues in both arrangements and a half-rate segment (2.6 us), the trip points of one stage's comparators on the ladder, and the noise above. The model then runs around the controller's RTL, compiled by Verilator (model notes), for three streams of 2^20 decimated bits and a sine. The comparators' offset patterns of design review E1 move every comparator by three times the comparator_offset row's sigma (12.29 mV at tt in the clean-clone CI run of 6e881a5, typed into the bench), so that each stage's middle zone widens, or narrows. The figures below are from the same CI run as the results above, and the stream and SNDR figures are the same as in the run of 8fcec6a.
+The model bench runs three block simulations at each corner, through the corner's models and the drawn blocks' reduced extraction: the loop at 10 MHz with stage fits at trim codes 16 and 32, the calibration residues in both arrangements and a half-rate segment (2.6 us), the trip points of one stage's comparators on the ladder, and the noise above. The model then runs around the controller's RTL, compiled by Verilator (model notes), for the start-up calibration at 100 noise seeds, three streams of 2^20 decimated bits and a sine. The comparators' offset patterns of design review E1 move every comparator by three times the comparator_offset row's sigma (12.29 mV at tt, typed into the bench), so that each stage's middle zone widens, or narrows.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| Comparator trip point less +-Vref/4, hi / lo (mV) | 3.72 / -3.72 | 0.81 / -0.81 | 4.33 / -4.24 | 7.78 / -7.73 | |
-| Trim code from G and VD at codes 16 and 32, A / B | 32 / 33 | 30 / 31 | 30 / 31 | 34 / 34 | |
-| Stream with the simulated offsets: bias / largest autocorrelation | 0.00051 / 0.0013 | 0.00014 / 0.0015 | 0.00038 / 0.0019 | 0.00050 / 0.0010 | 0.002 / 0.005 |
-| Zones widened by 3 sigma: bias / largest autocorrelation (lag 1) | 0.0062 / 0.0115 | 0.0044 / 0.0070 | 0.0068 / 0.0098 | 0.0061 / 0.0081 | 0.002 / 0.005 (missed) |
-| Zones narrowed by 3 sigma: bias / largest autocorrelation (lag 1) | 0.0007 / 0.0010 | 0.0012 / 0.0041 | 0.0016 / 0.0023 | 0.0007 / 0.0017 | 0.002 / 0.005 |
-| Cycles for 2^20 bits, nominal / widened / narrowed (millions) | 2.10 / 2.10 / 9.66 | 2.10 / 2.10 / 18.4 | 2.10 / 2.10 / 8.42 | 2.10 / 2.73 / 4.30 | |
-| SNDR, 0.47 V sine in bin 1031 of 4096 conversions (dB) | 54.80 | 54.79 | 54.86 | 54.85 | 53 (stretch) |
-| Trim code from G and VD before rounding, A / B | 32.34 / 32.52 | 30.47 / 30.72 | 30.10 / 31.43 | 33.73 / 33.97 | |
-| Start-up calibration, cycles from reset release to cal_done | 369 | 369 | 369 | 369 | 400 |
-| Codes found by the calibration at 100 noise seeds, stage A | 31 (7), 32 (93) | 30 (76), 31 (24) | 30 (84), 31 (16) | 33 (31), 34 (69) | |
-| Codes found by the calibration at 100 noise seeds, stage B | 31 (8), 32 (91), 33 (1) | 30 (68), 31 (32) | 30 (79), 31 (21) | 33 (34), 34 (66) | |
-| Largest distance from the code of G and VD (codes) | 2 | 1 | 1 | 1 | 1 (missed at tt) |
-| Stage calibrations more than one code away, of 200 | 8 | 0 | 0 | 0 | |
+| Figure | Source | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Noise kept at sampling, input-referred (uV rms) | layout (.noise) | 103 | 109 | 78 | 97 |  |
+| Amplify-phase noise kept by the next stage (uV rms) | layout (.noise) | 242 | 243 | 164 | 234 |  |
+| Stage noise, input-referred (uV rms) | layout (.noise) | 159 | 163 | 113 | 152 | 250 (budget) |
+| Comparator trip point less +-Vref/4, hi / lo (mV) | schematic | 3.72 / -3.72 | 0.81 / -0.81 | 4.33 / -4.24 | 7.78 / -7.73 |  |
+| Trim code from G and VD before rounding, A / B | layout (model bench) | 32.34 / 32.52 | 30.47 / 30.72 | 30.10 / 31.43 | 33.73 / 33.97 |  |
+| Stream with the simulated offsets: bias / largest autocorrelation | model | 0.0007 / 0.0017 (lag 7) | 0.0008 / 0.0011 (lag 1) | 0.0004 / 0.0019 (lag 2) | 0.0001 / 0.0014 (lag 1) | 0.002 / 0.005 |
+| Zones widened by 3 sigma: bias / largest autocorrelation | model | 0.0061 / 0.0089 (lag 1) | 0.0048 / 0.0061 (lag 2) | 0.0068 / 0.0105 (lag 1) | 0.0074 / 0.0088 (lag 2) | 0.002 / 0.005 |
+| Zones narrowed by 3 sigma: bias / largest autocorrelation | model | 0.0004 / 0.0031 (lag 1) | 0.0003 / 0.0035 (lag 1) | 0.0017 / 0.0021 (lag 2) | 0.0007 / 0.0040 (lag 1) | 0.002 / 0.005 |
+| Cycles for 2^20 bits, nominal / widened / narrowed (millions) | model | 2.10 / 2.10 / 9.67 | 2.10 / 2.10 / 18.50 | 2.10 / 2.10 / 8.40 | 2.10 / 2.72 / 4.28 |  |
+| SNDR, 0.47 V sine in bin 1031 of 4096 conversions (dB) | model | 54.82 | 54.82 | 54.86 | 54.87 | 53 (stretch) |
+| Start-up calibration, cycles from reset release to cal_done | model | 369 | 369 | 369 | 369 | 400 |
+| Codes found at 100 noise seeds, stage A | model | 31 (7), 32 (93) | 30 (75), 31 (25) | 30 (85), 31 (15) | 33 (30), 34 (70) |  |
+| Codes found at 100 noise seeds, stage B | model | 31 (8), 32 (92) | 30 (70), 31 (30) | 30 (80), 31 (20) | 33 (33), 34 (67) |  |
+| Largest distance from the code of G and VD (codes) | model | 2 | 1 | 1 | 1 | 1 |
+| Stage calibrations more than one code away, of 200 | model | 8 | 0 | 0 | 0 |  |
 
-The calibration runs from reset release with the simulated comparator offsets and the model's noise, whose residues come from the stage simulation's two codes in both arrangements. At tt stage B's residue null lies at 31.94 while G and VD at 10 MHz put it at 32.52, and the search's noise of about a quarter of a step then ends B at 31 in 8 start-ups of 100, two codes from the 33 that the benches load (design review F3, signoff/pending). The rows rng_bias and rng_autocorrelation take the worse of the two patterns and miss at every corner, in the widened pattern (design review E1). The narrowed zones set off the escape detector, which reseeds and discards: 0.12 to 1.14 million escapes for 2^20 bits. The convert bench runs the model with its own run's G, VD and offset of each stage at the loaded code, no noise and nominal comparators, and the model's codes stay within 1 LSB of the transistors' (table above).
+The calibration runs from reset release with the simulated comparator offsets and the model's noise. At tt stage B's residue null lies at 31.94 (design review F3) while G and VD at 10 MHz put it at 32.52, and the search's noise of about a quarter of a step then ends B at 31 in 8 start-ups of 100, two codes from the 33 that the benches load. The rows rng_bias and rng_autocorrelation take the worse of the two patterns and miss at every corner in the widened pattern (design review E1). The narrowed zones set off the escape detector, which reseeds and discards, so those streams take 2 to 9 times the cycles. The convert bench runs the model with its own run's G, VD and offset of each stage at the loaded code, no noise and nominal comparators, and the model's codes stay within 1 LSB of the transistors' (results table).
+
+## Plots
+
+Each plot names the run that made it in its footnote. The pictures in doc/plots come from `make plots` on a clean clone of commit e0f8bc5 on 2026-12-22, whose model and generate runs at tt gave the same figures as the CI run above. `make plots` draws them again from a model run and a generate run at tt (scripts/plot_model.tcl and scripts/plot_return_map.tcl, about 15 minutes on one core) and the layout pictures from the GDS that `make layout` writes.
+
+- doc/plots/troca_model_transfer.png and troca_model_linearity.png: the model's codes over a slow ramp of 256 inputs a code at tt, and its DNL and end-point INL over codes 2 to 510 (largest |DNL| 0.14 LSB, largest |INL| 0.14 LSB, no missing code).
+- doc/plots/troca_model_spectrum.png: the model bench's own sine record at tt, 4096 conversions with SNDR 54.82 dB.
+- doc/plots/troca_return_map.png: generate mode's residues x(n + 1) against x(n) from the transistor generate bench at tt, 200 residues over 100 cycles, against the ideal map (largest departure from 2x - D Vref 0.31 mV).
+- doc/plots/troca_ota_layout.png and troca_mdac_layout.png: the drawn OTA and MDAC.
 
 ## Run times
 
-Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit f35ac56 (27.5 minutes on 8 cores, exit 0, every figure the same as in the run of e16d9cc above), from scripts/runtimes.tcl on its output folder, with the runs of both planted faults. Each run is one ngspice or command process on one thread, so the sum is in core-minutes. The machine ran only this CI.
+Wall time of each bench run in the same clean-clone run, from scripts/runtimes.tcl on its output folder, with the runs of the three planted faults of signoff/troca.toml. Each run is one ngspice or command process on one thread (the flow runs OpenROAD with one thread), so the sum is in core-minutes. The machine ran only this CI.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| cal_residue | ff_cold | 1.1 |
-| cal_residue | ss_cold | 1.0 |
-| cal_residue | ss_hot | 0.9 |
-| cal_residue | tt | 0.9 |
-| clockgen | ff_cold | 0.1 |
-| clockgen | ss_cold | 0.1 |
+| cal_residue | ff_cold | 1.3 |
+| cal_residue | ss_cold | 1.2 |
+| cal_residue | ss_hot | 1.1 |
+| cal_residue | tt | 1.1 |
+| clockgen | ff_cold | 0.2 |
+| clockgen | ss_cold | 0.2 |
 | clockgen | ss_hot | 0.1 |
 | clockgen | tt | 0.2 |
 | cm_loop | ff_cold | 0.2 |
 | cm_loop | ss_cold | 0.2 |
 | cm_loop | ss_hot | 0.2 |
-| cm_loop | tt | 0.1 |
+| cm_loop | tt | 0.2 |
 | comparator | ff_cold | 0.6 |
-| comparator | ss_cold | 0.5 |
-| comparator | ss_hot | 0.5 |
-| comparator | tt | 0.5 |
+| comparator | ss_cold | 0.6 |
+| comparator | ss_hot | 0.7 |
+| comparator | tt | 0.8 |
 | comparator_offset | tt_sample_1 | 0.2 |
 | comparator_offset | tt_sample_2 | 0.2 |
 | comparator_offset | tt_sample_3 | 0.2 |
@@ -157,37 +292,38 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit f
 | comparator_offset | tt_sample_18 | 0.2 |
 | comparator_offset | tt_sample_19 | 0.2 |
 | comparator_offset | tt_sample_20 | 0.2 |
-| convert | ff_cold | 17.6 |
-| convert | ss_cold | 16.6 |
-| convert | ss_hot | 15.1 |
-| convert | tt | 16.1 |
+| convert | ff_cold | 17.9 |
+| convert | ss_cold | 17.0 |
+| convert | ss_hot | 14.8 |
+| convert | tt | 15.6 |
 | ctrl_cosim | ff_cold | 0.1 |
 | ctrl_cosim | ss_cold | 0.1 |
 | ctrl_cosim | ss_hot | 0.1 |
 | ctrl_cosim | tt | 0.1 |
-| generate | ff_cold | 10.2 |
-| generate | ss_cold | 9.6 |
-| generate | ss_hot | 8.3 |
-| generate | tt | 9.5 |
+| flow | tt | 8.2 |
+| generate | ff_cold | 11.1 |
+| generate | ss_cold | 10.8 |
+| generate | ss_hot | 9.1 |
+| generate | tt | 8.9 |
 | logic | tt | 0.0 |
-| model | ff_cold | 4.0 |
-| model | ss_cold | 4.1 |
-| model | ss_hot | 3.9 |
-| model | tt | 4.3 |
+| model | ff_cold | 4.6 |
+| model | ss_cold | 4.9 |
+| model | ss_hot | 4.8 |
+| model | tt | 4.8 |
 | ota_loop | ff_cold | 0.3 |
-| ota_loop | ss_cold | 0.3 |
-| ota_loop | ss_hot | 0.2 |
-| ota_loop | tt | 0.3 |
-| stage | tt_sample_1 | 3.0 |
-| stage | tt_sample_2 | 3.0 |
-| stage | tt_sample_3 | 2.8 |
-| stage | tt_sample_4 | 2.8 |
-| stage | tt_sample_5 | 2.8 |
-| stage | tt_sample_6 | 2.9 |
+| ota_loop | ss_cold | 0.2 |
+| ota_loop | ss_hot | 0.3 |
+| ota_loop | tt | 0.2 |
+| stage | tt_sample_1 | 2.6 |
+| stage | tt_sample_2 | 2.5 |
+| stage | tt_sample_3 | 2.5 |
+| stage | tt_sample_4 | 2.6 |
+| stage | tt_sample_5 | 2.6 |
+| stage | tt_sample_6 | 2.8 |
 | stage | tt_sample_7 | 2.9 |
-| stage | tt_sample_8 | 2.9 |
-| stage | tt_sample_9 | 2.9 |
-| stage | tt_sample_10 | 2.7 |
+| stage | tt_sample_8 | 2.7 |
+| stage | tt_sample_9 | 3.0 |
+| stage | tt_sample_10 | 3.0 |
 | startup | ff_cold | 0.0 |
 | startup | ss_cold | 0.0 |
 | startup | ss_hot | 0.0 |
@@ -196,11 +332,15 @@ Wall time of each bench run in the clean-clone .ci/run of 2026-12-21 on commit f
 | switch | ss_cold | 0.1 |
 | switch | ss_hot | 0.1 |
 | switch | tt | 0.1 |
+| startup under fault bias_kick_wrong_node | ff_cold | 0.0 |
+| startup under fault bias_kick_wrong_node | ss_cold | 0.0 |
+| startup under fault bias_kick_wrong_node | ss_hot | 0.0 |
+| startup under fault bias_kick_wrong_node | tt | 0.0 |
 | logic under fault calibration_rounding_dropped | tt | 0.0 |
-| model under fault ladder_segment_long | ff_cold | 5.2 |
-| model under fault ladder_segment_long | ss_cold | 4.7 |
-| model under fault ladder_segment_long | ss_hot | 4.4 |
-| model under fault ladder_segment_long | tt | 4.8 |
-| all benches | sum | 180.1 |
+| model under fault ladder_segment_long | ff_cold | 4.6 |
+| model under fault ladder_segment_long | ss_cold | 4.5 |
+| model under fault ladder_segment_long | ss_hot | 4.7 |
+| model under fault ladder_segment_long | tt | 5.1 |
+| all benches | sum | 193.7 |
 
-The sum, 180.1 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours. The calibration adds 100 short model runs to each corner of the model bench and the testbench around the model to the logic bench, both well under a minute, and the logic fault reruns only the logic bench. The model bench takes 3.9 to 4.3 minutes a corner, of which its stage simulation takes about three quarters, and 4.4 to 5.2 minutes under the ladder fault, whose widened zones escape and take longer to give 2^20 bits. The same benches added up to 185.8 core-minutes in the clean-clone run of e16d9cc, 189.8 in that of 8fcec6a and 174 to 197 in the earlier runs of 6e881a5, 994e3c0 and 9585afd, and the machine's speed alone moves the sum by about 13 %, so the margin under 200 is thin.
+The sum, 193.7 core-minutes, is inside the 200 that a two-core machine needs to finish CI within two hours, but the margin is thin. The controller's flow adds 8.2 core-minutes, the bias fault reruns only the start-up bench (seconds), and the ladder fault reruns the model bench at every corner (18.9 core-minutes), where the widened pattern escapes so often that its stream stops at the bound of 32 cycles a bit, about half-way to 2^20 bits, and gives no figures, while the nominal stream misses rng_bias_nominal at every corner (0.0031 to 0.0067). The model bench takes 4.6 to 4.9 minutes a corner, of which its stage simulation takes about three quarters. The clean-clone run of 1eaf141, the same benches with the bound at 64 cycles a bit, added up to 199.4, and the runs of the earlier benches of f35ac56 and e16d9cc to 180.1 and 185.8. The machine's speed alone moves the sum by about 13 %.

@@ -32,7 +32,7 @@ The model bench (benches/model.tcl) takes every parameter from block simulations
 - A first fault, the upper tap one segment too high, moved the trip points by about 130 mV, not 62.5 mV, because the threshold pair's common mode then sat 31 mV above the signal's and the pair gained weight (comparator common-mode sensitivity). Stage A's fits then saw no decision of +-1 and the model bench stopped without figures, which catches nothing. A 60 um segment moved them by 46 mV, and at ff_cold the widened pattern escaped so often that 2^20 bits took more than 64 cycles a bit, so that bench stopped too.
 
 - Seen again in the clean-clone CI run of 1eaf141 (2026-12-22): with the noise deck's held MDACs at trim code 32 the amplify-phase noise fell by 4 %, and under the 55 um fault the widened pattern took 57 to 65 million cycles for 2^20 bits, and at ff_cold it stopped 267 bits short of the bound of 64 cycles a bit. The model bench then stopped without figures at that corner, so the fault's row rng_bias_nominal had no value there and the fault was not counted as caught, although the nominal stream missed at every corner (0.0031 to 0.0067).
-- Fix: a stream that runs out of cycles gives no figures, and the bench goes on with the others, so the rows that take that stream (rng_bias and rng_autocorrelation for the patterns) stay unmeasured and fail while rng_bias_nominal is still judged. The bound is now 32 cycles a bit, 1.8 times the most that a stream needed without the fault (18.5 million cycles narrowed at ss_hot), which saves about 50 s of each fault run. A scratch run of the fault at ff_cold then gave rng_bias_nominal 0.0067 and no widened figures.
+- Fix: a stream that runs out of cycles gives no figures, and the bench goes on with the others, so the rows that take that stream (rng_bias and rng_autocorrelation for the patterns) stay unmeasured and fail while rng_bias_nominal is still judged. The bound is now 32 cycles a bit, 1.8 times the most that a stream needed without the fault (18.5 million cycles narrowed at ss_hot), which saves about 50 s of each fault run. A scratch run of the fault at ff_cold then gave rng_bias_nominal 0.0067 and no widened figures, and the clean-clone CI run of e0f8bc5 caught the fault at every corner (0.0031 to 0.0067), with each widened stream stopped at the bound about half-way to 2^20 bits.
 
 ## Zone width and the escape detector
 With each stage's middle zone narrowed (both comparators 3 sigma toward zero), two successive decisions of the same sign happen inside the map's invariant interval: at +-88 mV thresholds a residue of 0.1 V gives +1, then -0.3 V and -0.1 V give -1 twice. A zone wider than +-Vref/3 does the same from the other side, since a residue just inside it doubles past the threshold and decides +1 twice. The controller takes either for an escape, reseeds and discards, so such a stream takes more cycles for its 2^20 bits: 4.3 to 18.4 million narrowed, and 2.7 million for the widened zones at ff_cold (+-170 mV), against 2.1 million without escapes (CI run of 8fcec6a). The stream run bounds the cycles at 32 a bit, and the bench log gives each run's cycles and escapes.

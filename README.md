@@ -31,7 +31,7 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 | benches/ | ngspice decks, one a bench, the control-language includes that several decks share, and the command benches convert and model (Tcl) with the deck runner they share |
 | signoff/ | the sign-off configurations (the IP in troca.toml, the drawn blocks in troca_ota.toml and troca_mdac.toml), the locked limits and the list of open items (signoff/pending) |
 | tests/ | the calibration search sweep, the estimators', SNDR and model-image tests (`make model-test`), their cases in tests/cases, and in tests/faults the planted faults, each a patch that a [[fault]] applies to a copy of the project |
-| scripts/ | run-time table of a sign-off run, the crossing runs, the DAC-timing runs, the calibration runs on transistors, the datasheet's plots, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
+| scripts/ | run-time table of a sign-off run, the crossing runs, the DAC-timing runs, the calibration runs on transistors, the datasheet's tables and plots, and the reduction of Magic's extraction to the netlists that the loop benches simulate (`make reduced`) |
 | doc/ | datasheet, design review table, design notes, crossing runs and plots |
 
 ## Results

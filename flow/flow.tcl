@@ -131,19 +131,13 @@ if {$reported != $route_violations} {
 # SIGN-OFF TIMING
 # Each corner runs in its own session with only its own Liberty. Both read the
 # routed database with the flow's own OpenRCX extraction (6_final.spef, the
-# platform's rules), as the final report does, and the committed SDC.
+# platform's rules), as the final report does, and the committed SDC, whose 5 %
+# derate the flow's repairs saw too.
 set timing_script {
     read_liberty @LIBERTY@
     read_db @ODB@
     read_sdc @SDC@
     set_propagated_clock [all_clocks]
-
-    # Sign-off applies its own derate whatever the SDC holds.
-    set_timing_derate -early -cell_delay 0.95
-    set_timing_derate -early -net_delay 0.95
-    set_timing_derate -late -cell_delay 1.05
-    set_timing_derate -late -net_delay 1.05
-
     read_spef @SPEF@
 
     # Unused cell outputs and the tree's dummy loads drive nothing and carry no

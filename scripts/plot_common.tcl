@@ -18,14 +18,12 @@ proc plot::write_file {path text} {
 
 # RUN IDENTITY
 # Taken when a bench starts and kept beside its run folder, so that a plot drawn
-# again from the same folder still names the run that made the data.
+# again from the same folder still names the run that made the data. The model
+# rests on the RTL and the testbench as well as on the decks.
+source [file join [file dirname [info script]] run_identity.tcl]
+
 proc plot::identity {} {
-    set commit [string trim [exec git rev-parse --short HEAD]]
-    set text "[clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit"
-    if {[string trim [exec git status --porcelain]] ne ""} {
-        append text ", working tree with changes"
-    }
-    return $text
+    return "Run [run_identity {spice benches signoff layout scripts rtl model tb}]"
 }
 
 # BENCH RUN

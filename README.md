@@ -36,7 +36,7 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-22 on commit e0f8bc5 (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 36.5 minutes on 8 cores, verdict SIGNOFF OPEN with the three planted faults of the IP caught, and SIGNOFF PASS on both drawn blocks). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner, and the flow's rows from the routed controller. doc/datasheet.md gives the same run's figures by corner and stage, with the source of each. Every unmet row stands in signoff/pending with its figure, its attempts and its reason.
+The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-22 on commit 6c297de (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 38.6 minutes on 8 cores, verdict SIGNOFF OPEN with the three planted faults of the IP caught, and SIGNOFF PASS on both drawn blocks). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner, and the flow's rows from the routed controller. doc/datasheet.md gives the same run's figures by corner and stage, with the source of each. Every unmet row stands in signoff/pending with its figure, its attempts and its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -1,8 +1,8 @@
 * Trim code of each stage from the fit at code_search, loaded on the trim word.
 * Cf/Cs = Vref G / VD - 1 rises by trim_step a code (the bridged unit, 0.1 % of Cf), and
 * the code nearest Cf = Cs is taken, clamped to 0 to 63. Reads vref, gains[0 to 1] and
-* steps[0 to 1] (A and B at code_search); sets load_a and load_b and the DC sources vtf0 to
-* vtf11 in series with the trim bits (A's bits 0 to 5, then B's), at the supply's level.
+* steps[0 to 1] (A and B at code_search); sets load_a and load_b, and loads them through
+* trim_word.inc.
 let trim_step = 1m
 let ratio_a = vref * gains[0] / steps[0] - 1
 let ratio_b = vref * gains[1] / steps[1] - 1
@@ -13,12 +13,4 @@ let load_b = floor(found_b + 0.5)
 let load_a = load_a * (load_a gt 0) - (load_a - 63) * (load_a gt 63)
 let load_b = load_b * (load_b gt 0) - (load_b - 63) * (load_b gt 63)
 echo "found codes $&found_a $&found_b"
-let vdd_level = v(vdd)[length(v(vdd)) - 1]
-let k = 0
-while k < 12
-  let code = load_a * (k lt 6) + load_b * (k ge 6)
-  let b = k - 6 * (k ge 6)
-  let level = vdd_level * (floor(code / 2^b) - 2 * floor(code / 2^(b + 1)))
-  alter vtf$&k dc = $&level
-  let k = k + 1
-end
+.include $ROOT/benches/trim_word.inc

@@ -8,8 +8,8 @@ finding whose covering part is not built yet says which part will cover it, and
 that part stands in signoff/pending.
 
 Findings R1 to R8 and M1 to M4 come from the first review of the plan. C1 to C3
-come from a second reading of the plan and the specification. D1 to D5 were
-found in simulation after the plan was fixed. D1 to D4 change the
+come from a second reading of the plan and the specification. D1 to D6 were
+found in simulation after the plan was fixed. D1 to D4 and D6 change the
 architecture's detail, and D5 is a measured case that is left as it is. E1
 came from a later reading of the comparator's measured offset against the
 random stream. F1 to F3 come from a review of the start-up calibration's
@@ -217,6 +217,13 @@ supply-ramp run on transistors.
        decided early (under 0.02 % of the residue), so the DAC does not wait
        for a valid decision (loop notes).
      - make dac-timing, outside CI (doc/dac_timing.md).
+   * - D6
+     - At ss_cold each stage kept 0.2 % of its previous output through the
+       next stage's series sampling switches, and at trim code 31 stage B's
+       gain read 1.9956.
+     - serious
+     - Mode and calibration-select switches doubled.
+     - search_gain at ss_cold.
    * - E1
      - The comparator offset (12.3 mV sigma over 20 samples at tt, against
        the plan's 5 mV) is larger than the random stream can bear. Only the

@@ -209,7 +209,7 @@ via1 [expr {$x1 + 0.145}] [expr {$p0 + 1.0}]
 hwire m2 [expr {$p0 + 1.0}] [expr {$x0 + 3.785}] [expr {$x1 + 0.145}]
 
 # SWITCH COLUMNS, P HALF TO THE LEFT AND N HALF MIRRORED TO THE RIGHT
-set body_y [dict create sel 1.0 csrc 1.5 fsrc 2.0 refp 3.0 refn 3.5 bs 4.5 tb 7.0 bf 7.8 vcm 12.5]
+set body_y [dict create sel 1.0 csrc 1.5 fsrc 2.0 refp 3.0 refn 3.5 bs 4.5 vin 5.5 loop 6.0 tb 7.0 bf 7.8 vcm 12.5]
 set column_pitch 1.6
 set first_column [expr {-$lx + 1.2}]
 
@@ -217,6 +217,8 @@ proc body {net} {
     global yb body_y side
     set key [string trimright $net "pn012345"]
     if {$net in {refp refn vcm}} {set key $net}
+    if {$net in {vinp vinn}} {set key vin}
+    if {$net in {loopp loopn}} {set key loop}
     return [expr {$yb + [dict get $body_y $key]}]
 }
 
@@ -230,9 +232,13 @@ foreach side {-1 1} {
     set ref_f [expr {$side < 0 ? "refn" : "refp"}]
     set columns [list \
         xmi$s $vin sel$s sel sel_b big \
+        xmi${s}2 $vin sel$s sel sel_b big \
         xml$s $loop sel$s sel_b sel big \
+        xml${s}2 $loop sel$s sel_b sel big \
         xsn$s sel$s csrc$s cal_b calon big \
+        xsn${s}2 sel$s csrc$s cal_b calon big \
         xsf$s sel$s fsrc$s cal_b calon big \
+        xsf${s}2 sel$s fsrc$s cal_b calon big \
         xs0$s $ref_s csrc$s arr0 arr0_b big \
         xf1$s $ref_s fsrc$s arr1 arr1_b big \
         xs1$s $ref_f csrc$s arr1 arr1_b big \
@@ -275,7 +281,7 @@ foreach side {-1 1} {
         set outer_strip($name) [expr {$side > 0 ? $xbp : $xa}]
         set inner_strip($name) [expr {$side > 0 ? $xa : $xbp}]
         foreach {net x xp} [list $a $xa $xa $b $xbn $xbp] {
-            if {$net in [list $vin $loop $out $sum br$s]} continue
+            if {$net in [list $out $sum br$s]} continue
             set y [body $net]
             if {$y < $ntop - 0.2} {body_via $net $x $y} else {body_via $net $xp $y}
         }

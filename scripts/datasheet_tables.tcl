@@ -91,6 +91,8 @@ puts ""
 header
 row "Interstage gain after trim, stage A / B" layout {corner {pair %.4f convert $corner gain}} "1.996 to 2.004"
 row "Trim code loaded, A / B" layout {corner {named_pair %d convert $corner trim_code_a trim_code_b}} "0 to 63"
+row "Interstage gain at the upper code around the residue null, A / B" layout {corner {pair %.4f search_gain $corner gain}} "1.996 to 2.004" ss_cold
+row "That code, A / B" layout {corner {pair %.0f search_gain $corner search_code}} "0 to 63" ss_cold
 row "Largest code error of the eight DC inputs (LSB)" layout {corner {largest %.0f convert $corner code_error_lsb}} "2"
 row "Frames whose first decision disagrees with the input's zone" layout {corner {number %.0f [value convert $corner d1_errors]}} "0"
 row "Model codes less transistor codes, largest on the nine inputs (LSB)" "model against layout" {corner {number %.0f [value convert $corner model_difference_lsb]}} "1"

@@ -6,6 +6,15 @@ xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends troca_mdac_switch
 
+* Mode and calibration-select switch, two signal switches in parallel. Both sit in
+* series with the bottom-plate switch between the previous stage's output and Cs or
+* Cf, and at ss_cold one 8/16 um gate each left that stage 0.2 % short of settling
+* (loop notes).
+.subckt troca_mdac_switch_pair a b on onb vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends troca_mdac_switch_pair
+
 * Trim unit switch. It carries 85 fF at most and sits behind the 21 fF bridge, so Ron
 * near 6 kOhm costs nothing in settling.
 .subckt troca_mdac_trim_switch a b on onb vdd vss
@@ -71,12 +80,12 @@ xdzi dacz vss vss vdd vdd dacz_b sky130_fd_sc_hd__inv_4
 
 * P SIDE
 * mode switch; its output selp is what the comparators watch
-xmip vinp selp sel sel_b vdd vss troca_mdac_switch
-xmlp loopp selp sel_b sel vdd vss troca_mdac_switch
+xmip vinp selp sel sel_b vdd vss troca_mdac_switch_pair
+xmlp loopp selp sel_b sel vdd vss troca_mdac_switch_pair
 
 * sampling sources of Cs and Cf
-xsnp selp csrcp cal_b calon vdd vss troca_mdac_switch
-xsfp selp fsrcp cal_b calon vdd vss troca_mdac_switch
+xsnp selp csrcp cal_b calon vdd vss troca_mdac_switch_pair
+xsfp selp fsrcp cal_b calon vdd vss troca_mdac_switch_pair
 xs0p refp csrcp arr0 arr0_b vdd vss troca_mdac_switch
 xf0p refn fsrcp arr0 arr0_b vdd vss troca_mdac_switch
 xs1p refn csrcp arr1 arr1_b vdd vss troca_mdac_switch
@@ -185,12 +194,12 @@ xtup5_31 brp tbp5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * N SIDE
 * mode switch
-xmin vinn seln sel sel_b vdd vss troca_mdac_switch
-xmln loopn seln sel_b sel vdd vss troca_mdac_switch
+xmin vinn seln sel sel_b vdd vss troca_mdac_switch_pair
+xmln loopn seln sel_b sel vdd vss troca_mdac_switch_pair
 
 * sampling sources of Cs and Cf
-xsnn seln csrcn cal_b calon vdd vss troca_mdac_switch
-xsfn seln fsrcn cal_b calon vdd vss troca_mdac_switch
+xsnn seln csrcn cal_b calon vdd vss troca_mdac_switch_pair
+xsfn seln fsrcn cal_b calon vdd vss troca_mdac_switch_pair
 xs0n refn csrcn arr0 arr0_b vdd vss troca_mdac_switch
 xf0n refp fsrcn arr0 arr0_b vdd vss troca_mdac_switch
 xs1n refp csrcn arr1 arr1_b vdd vss troca_mdac_switch

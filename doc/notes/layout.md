@@ -76,7 +76,7 @@ The row uses benches/ota_gain.sp, the amplify-phase load of ota_loop.sp with an 
 
 ## troca_mdac
 
-The MDAC is drawn by layout/troca_mdac.tcl. It places the kit's transistor and MIM generators (guard rings off) and the kit's own sky130_fd_sc_hd cells, paints the 1 x 1 um trim units, and wires everything with paint. `make build/gds/troca_mdac.gds` runs it in build/gds and leaves troca_mdac.gds there. The block is 202.6 um wide and 141.5 um tall (28,663 um2).
+The MDAC is drawn by layout/troca_mdac.tcl. It places the kit's transistor and MIM generators (guard rings off) and the kit's own sky130_fd_sc_hd cells, paints the 1 x 1 um trim units, and wires everything with paint. `make build/gds/troca_mdac.gds` runs it in build/gds and leaves troca_mdac.gds there. The block is 215.4 um wide and 141.5 um tall (30,474 um2).
 
 ### Floorplan
 The block is built up from the bottom. The P half is on the left and the N half is mirrored on the right.
@@ -86,7 +86,7 @@ The block is built up from the bottom. The P half is on the left and the N half 
 | gate row | the decode and calibration gates in one row of kit cells, with three tap cells |
 | pin levels | one metal2 level for each gate pin, where the pin steps sideways onto its own metal3 column |
 | bottom channel | metal2 tracks for the nfet gates, the latch outputs, the gate pins and vss |
-| switch row | one column per transmission gate (nfet below, pfet above, one nwell band), the ten latches in the middle and tap columns between them |
+| switch row | one column per transmission gate (nfet below, pfet above, one nwell band), two side by side for each mode and calibration-select switch, the ten latches in the middle and tap columns between them |
 | top channel | metal2 tracks for the pfet gates and vdd |
 | capacitors | Cs and Cf with their dummy ring in the middle, the bridge and the trim array of each half outside |
 
@@ -104,14 +104,14 @@ Each trim array holds 8 x 8 slots of 1 x 1 um at a pitch of 2.7 um. Bit 5 takes 
 - Every port is labelled on metal in the top cell.
 
 ### Results
-signoff/troca_mdac.toml (kind analog) runs DRC, LVS, extraction and two rows from benches/mdac_ac.sp on the extracted netlist. DRC (KLayout and Magic) finds no violation. LVS matches 304 devices, 115 nets and 32 ports, once the schematic's four wire estimates on the bottom plates were taken out (a drawn block loses its estimates). The extracted wiring is 2,136 fF in all.
+signoff/troca_mdac.toml (kind analog) runs DRC, LVS, extraction and two rows from benches/mdac_ac.sp on the extracted netlist. DRC (KLayout and Magic) finds no violation. LVS matches 432 devices and 32 ports (signoff's count, in which parallel devices merge), once the schematic's four wire estimates on the bottom plates were taken out (a drawn block loses its estimates). The extracted wiring is 2,298 fF in all. The table comes from the signoff run of 2026-12-22 with the mode and calibration-select switches doubled, the schematic column from `signoff sim --schematic` the same day.
 
 | Corner | Cs P (fF) | Cf P (fF) | Cf/Cs P | Cf/Cs N | Cf/Cs, schematic | Net coupling P, N (fF) |
 |---|---|---|---|---|---|---|
-| tt | 315.57 | 315.56 | 0.99997 | 1.00000 | 0.99901 | 0.00004, 0.00004 |
-| ss_hot | 357.45 | 358.05 | 1.0017 | 1.0017 | 1.0009 | 0.0004, 0.0004 |
-| ss_cold | 357.45 | 358.05 | 1.0017 | 1.0017 | 1.0009 | 0.0014, 0.0014 |
-| ff_cold | 276.75 | 276.26 | 0.9982 | 0.9983 | 0.9970 | 0.00001, 0.00001 |
+| tt | 315.57 | 315.57 | 0.99998 | 1.00002 | 0.99901 | 0.00001, 0.00002 |
+| ss_hot | 357.45 | 358.06 | 1.0017 | 1.0017 | 1.0009 | 0.0001, 0.0001 |
+| ss_cold | 357.45 | 358.06 | 1.0017 | 1.0017 | 1.0009 | 0.0005, 0.0005 |
+| ff_cold | 276.75 | 276.27 | 0.9982 | 0.9983 | 0.9970 | 0.000002, 0.000002 |
 
 The cap corners move the MIM units and the trim array apart, so the ratio at code 32 moves with them (the schematic reads 0.9970 at ff_cold). The ratio row asks for 0.99 to 1.01, which leaves the trim two thirds of its range for mismatch at every corner. The coupling row (within 0.1 fF) holds at every corner.
 
@@ -157,6 +157,9 @@ The arrangement-0 decode (xcal0) now takes the latched pol, like arrangement 1. 
 
 ### Latch pass gates in lvt
 Every latch's pass gate is now drawn with nfet_01v8_lvt (0.84/0.15 um) and pfet_01v8_lvt (0.84/0.35 um, that device's shortest length) through the same tg procedure as the switches; the cause is in the loop notes (DAC-zero force stalled at ss_cold). signoff/troca_mdac.toml gave SIGNOFF PASS after the change (DRC, LVS, the layout fault caught), run of 2026-12-21.
+
+### Mode and calibration-select switches doubled
+Each of these switches is now two columns of the signal switch side by side, whose strips meet on the body tracks. The input and loop nets have tracks of their own (5.5 and 6.0 um above the row's base) to join the second column. The cause is in the loop notes (stage gain short at ss_cold). signoff/troca_mdac.toml gave SIGNOFF PASS after the change (DRC, LVS, both rows, the layout fault), run of 2026-12-22.
 
 ## Netlists that the loop benches simulate
 - Seen: with Magic's extraction of both drawn blocks the loop benches ran about 1.6 times as long as on the schematics. On the generate deck cut to 2.6 us at tt (one run each, 2026-12-21, same number of time points within 2 %): 327 s extracted, 212 s schematic. Matrix load time went from 162 to 241 s and factor time from 18 to 35 s.

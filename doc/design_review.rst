@@ -278,9 +278,9 @@ supply-ramp run on transistors.
      - F1 and F2 bring the final choice's noise to about a quarter of a
        step, but B still ends at 31 in 8 of 100 seeds at tt in the clean-clone
        CI run of e16d9cc. Halving the noise again needs four times the
-       windows, which 400 cycles cannot hold. The gap is the stage's settling
-       at 10 MHz, which the residue near its null does not see, and it stays
-       with settling_error and cal_check (signoff/pending).
+       windows, which 400 cycles cannot hold. The gap between the residue
+       null and the code from G and VD stays open with trim_search
+       (signoff/pending).
      - model bench trim_search at every corner over 100 fixed seeds, with
        trim_search_far counting the stage calibrations that end more than one
        code from the formula.

@@ -36,38 +36,39 @@ TROCA is a 9-bit, 1 MS/s cyclic ADC on SKY130 for a microcontroller's analog fro
 
 ## Results
 
-The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-22 on commit 6c297de (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 38.6 minutes on 8 cores, verdict SIGNOFF OPEN with the three planted faults of the IP caught, and SIGNOFF PASS on both drawn blocks). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner, and the flow's rows from the routed controller. doc/datasheet.md gives the same run's figures by corner and stage, with the source of each. Every unmet row stands in signoff/pending with its figure, its attempts and its reason.
+The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-12-22 on commit 4fef7bd (reduced extraction of the drawn OTA and MDAC in both stages, schematic bias, comparators, clock generator and ladder, all four corners; 19.9 minutes on 8 cores, verdict SIGNOFF OPEN with the three planted faults of the IP caught, and SIGNOFF PASS on both drawn blocks). signoff marks a row "on the schematic" while some of its blocks are simulated without a layout. The model's rows come from the real-number model with parameters from that run's block simulations at each corner, and the flow's rows from the routed controller. doc/datasheet.md gives the same run's figures by corner and stage, with the source of each. Every unmet row stands in signoff/pending with its figure, its attempts and its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Convert mode, eight DC inputs, error after zero-code subtraction, at typical (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.485 |  | tt | 0.485 | 0.485 | met on the schematic |
-| Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 | 1.998 |  | tt | 1.998 | 1.9997 | met on the schematic |
-| Interstage gain after trim, single-stage bench, 10 fixed-seed mismatch samples (transistors) | at least 1.996, at most 2.004 | 1.9978 |  | tt sample 5 | 1.9978 | 1.9992 | met on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles, at typical (transistors) | at least 0.38, at most 0.62 | 0.515 |  | tt | 0.515 | 0.515 | met on the schematic |
+| Interstage gain of both stages after trim, in the loop (transistors) | at least 1.996, at most 2.004 | 1.9978 |  | tt | 1.9978 | 1.9998 | met on the schematic |
+| Interstage gain after trim, single-stage bench, 10 fixed-seed mismatch samples (transistors) | at least 1.996, at most 2.004 | 1.9974 |  | tt sample 4 | 1.9974 | 1.9989 | met on the schematic |
 | Convert mode, eight DC inputs across 90 % of full scale, error after zero-code subtraction (transistors) | at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.45 |  | ff_cold | 0.45 | 0.515 | met on the schematic |
+| Generate mode, raw fraction of ones over 100 cycles (transistors) | at least 0.38, at most 0.62 | 0.52 |  | ff_cold | 0.49 | 0.52 | met on the schematic |
 | Generate mode, longest run of cycles with a stage output at a rail (transistors) | at most 8 | 0 | cycles | tt | 0 | 0 | met on the schematic |
-| OTA differential loop phase margin, amplify phase with its real load (transistors) | at least 55 | 74.964 | deg | ff_cold | 74.964 | 86.836 | met on the schematic |
-| OTA common-mode feedback loop phase margin, amplify phase (transistors) | at least 45 | 92.709 | deg | ff_cold | 92.709 | 103.9 | met on the schematic |
+| OTA differential loop phase margin, amplify phase with its real load (transistors) | at least 55 | 75.77 | deg | ff_cold | 75.77 | 85.476 | met on the schematic |
+| OTA common-mode feedback loop phase margin, amplify phase (transistors) | at least 45 | 92.732 | deg | ff_cold | 92.732 | 99.549 | met on the schematic |
 | Bias reference start-up, supply ramp to half the design current (transistors) | at most 10 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 | 1.8863 | mW | tt | 1.8863 | 1.8863 | met on the schematic |
+| Power in convert mode at 1.8 V and 27 C, every supply and reference pin (transistors) | at most 5 | 1.8876 | mW | tt | 1.8876 | 1.8876 | met on the schematic |
 | Start-up calibration done after reset release (model) | at most 400 | 369 | cycles | tt | 369 | 369 | met on the schematic |
-| Decimated random stream over 2^20 bits, magnitude of bias from one half (model) | at most 0.002 | 0.0074377 |  | ff_cold | 0.0048065 | 0.0074377 | missed on the schematic |
-| Decimated random stream over 2^20 bits, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 | 0.010472 |  | ss_cold | 0.0060613 | 0.010472 | missed on the schematic |
+| Decimated random stream over 2^20 bits, magnitude of bias from one half (model) | at most 0.002 | 0.0068598 |  | ff_cold | 0.0043898 | 0.0068598 | missed on the schematic |
+| Decimated random stream over 2^20 bits, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 | 0.011194 |  | tt | 0.0061824 | 0.011194 | missed on the schematic |
 | Calibration search against the trim code computed from measured transistor gain, every stage (model) | at most 1 | 2 | codes | tt | 1 | 2 | missed on the schematic |
 | Model and transistor codes on every DC input (model against transistors) | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Convert mode SNDR, sine near full scale (model) | at least 53 | 54.815 | dB | ss_hot | 54.815 | 54.87 | met on the schematic (stretch) |
+| Convert mode SNDR, sine near full scale (model) | at least 53 | 54.73 | dB | tt | 54.73 | 55.045 | met on the schematic (stretch) |
 | Self-checking controller bench around the model, failed checks (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller through the stock OpenROAD flow, routing violations (layout) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller setup slack at slow and fast corners, 5 % derate (layout) | at least 0 | 6.976 | ns | tt | 6.976 | 6.976 | met |
 | Controller hold slack at slow and fast corners, 5 % derate (layout) | at least 0 | 0.148 | ns | tt | 0.148 | 0.148 | met |
 | Signal switch resistance over 0.65 to 1.15 V, the phase-margin budget's 2 kOhm (transistors) | at most 2000 | 1517.1 | Ohm | ss_cold | 191.52 | 1517.1 | met |
-| Gain at 10 MHz against a half-rate clock, trim code 32, the OTA settling budget (transistors) | at least -0.02, at most 0.02 | 0.16364 | % | ss_cold | -0.0053972 | 0.16364 | missed on the schematic |
-| Calibration residue of each stage at trim codes 16 and 32 against m Vref from the measured gain and DAC step (transistors) | at most 0.5 | 0.5969 | mV | ss_cold | 0.0055835 | 0.5969 | missed on the schematic |
-| Stage A calibration residue in one arrangement at code 22, near +5 mV and never a reference step (transistors) | at least 2.5, at most 8.5 | 4.3918 | mV | ss_cold | 4.3918 | 6.0374 | met on the schematic |
-| OTA output common mode less vcm at the amplify-phase operating point (transistors) | at least -10, at most 10 | 0.66791 | mV | ss_hot | -0.10054 | 0.66791 | met on the schematic |
-| The same on the common-mode loop bench (transistors) | at least -10, at most 10 | 0.66791 | mV | ss_hot | -0.10054 | 0.66791 | met on the schematic |
+| Gain at 10 MHz against a half-rate clock, trim code 32, the OTA settling budget (transistors) | at least -0.02, at most 0.02 | 0.059409 | % | ss_cold | -0.0044725 | 0.059409 | missed on the schematic |
+| Calibration residue of each stage at trim codes 16 and 32 against m Vref from the measured gain and DAC step (transistors) | at most 0.5 | 0.40508 | mV | tt | 0.0012278 | 0.40508 | met on the schematic |
+| Interstage gain of each stage at the upper of the two trim codes around its calibration residue null, where the search can end, over the convert bench's nine conversions (transistors) | at least 1.996, at most 2.004 | 1.9986 |  | ss_cold | 1.9986 | 1.9986 | met on the schematic |
+| Stage A calibration residue in one arrangement at code 22, near +5 mV and never a reference step (transistors) | at least 2.5, at most 8.5 | 4.5472 | mV | ss_cold | 4.5472 | 6.0487 | met on the schematic |
+| OTA output common mode less vcm at the amplify-phase operating point (transistors) | at least -10, at most 10 | 0.66654 | mV | ss_hot | -0.10055 | 0.66654 | met on the schematic |
+| The same on the common-mode loop bench (transistors) | at least -10, at most 10 | 0.66654 | mV | ss_hot | -0.10055 | 0.66654 | met on the schematic |
 | Conversion frames whose first decision disagrees with the input's zone (transistors) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 | Comparator decision time at 5 mV overdrive, the budget set at ss_cold (transistors) | at most 1.5 | 2.1119 | ns | ss_hot | 0.95269 | 2.1119 | missed on the schematic |
 | Comparator input-referred offset at the upper threshold, sigma over 20 fixed-seed mismatch samples, the plan's 5 mV budget (transistors) | at most 5 | 12.29 | mV | tt, sigma of 20 samples | 12.29 | 12.29 | missed on the schematic |
@@ -75,8 +76,8 @@ The table below is signoff's spec/table.md from the clean-clone .ci/run of 2026-
 | Lead of p1e and p2e falling before p1 and p2 (transistors) | at least 0.3 | 0.40902 | ns | ff_cold | 0.40902 | 0.94554 | met on the schematic |
 | Controller through the co-simulation bridges and kit buffers, frames with a wrong code (RTL in ngspice) | at most 0 | 0 | frames | tt | 0 | 0 | met on the schematic |
 | Controller unit testbench: RSD codes, frame timing, seeds, discard, decimation, escape and reseed, trim load (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Decimated random stream over 2^20 bits with every comparator at its simulated systematic offset, magnitude of bias from one half (model) | at most 0.002 | 0.00080299 |  | ss_hot | 9.346e-05 | 0.00080299 | met on the schematic |
-| The same stream, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 | 0.0019138 |  | ss_cold | 0.0010945 | 0.0019138 | met on the schematic |
+| Decimated random stream over 2^20 bits with every comparator at its simulated systematic offset, magnitude of bias from one half (model) | at most 0.002 | 0.00081539 |  | ss_cold | 0.0003624 | 0.00081539 | met on the schematic |
+| The same stream, largest autocorrelation magnitude at lags 1 to 8 (model) | at most 0.005 | 0.0022034 |  | ff_cold | 0.00133 | 0.0022034 | met on the schematic |
 
 ## Tools
 

@@ -52,7 +52,7 @@ The model adds 325 uV rms at tt to every amplification (sampled kT/C through the
 - The Icarus and Verilator images of the model run wrote different codes once cal_b came from a falling-edge register. The model run started with reset low at time 0, so no reset edge reached that register before the first rising edge, where stage B's latch read cal_b as unknown: Icarus took the unknown condition as a calibration sample, and Verilator as none. The model run now lowers reset 1 ns after time 0, so every register sees its reset edge, and the images agree again (tests/model_images_test.tcl, now with the calibrate job too).
 
 ## The search against the trim code from G and VD
-At tt the model bench's stage simulation puts both stages' residue null at code 31.94, while G and VD at 10 MHz put it at 32.34 (A) and 32.52 (B), so the benches load 32 and 33 (clean-clone CI run of e16d9cc). The gap of 0.4 to 0.6 step comes from the stage's settling at 10 MHz, which the calibration residue, near zero at the null, does not see (cal_check reads it, 0.30 mV for B at tt). The search's own noise of a quarter of a step then ends B at 31 in 8 of 100 start-ups at tt, two codes from the formula, and the row trim_search is missed there. The other three corners put every search within one code. The transistor run of the whole calibration at tt agrees: both stages find 32 with d = 0 at code 32, where the convert bench loads 33 for both. Three attempts are recorded in the design review (F1 to F3):
+At tt the model bench's stage simulation puts both stages' residue null at code 31.94, while G and VD at 10 MHz put it at 32.34 (A) and 32.52 (B), so the benches load 32 and 33 (clean-clone CI run of e16d9cc). The gap of 0.4 to 0.6 step is not the stage's settling, which is 0.003 % at tt. The loop notes (calibration residue and the trim formula differ by one step) trace it to the complement phases' skew, and the doubled mode and calibration-select switches widened it to 0.6 and 0.7 step (G and VD at 32.50 and 32.66, so both benches load 33, and each stage ends at 31 in 8 of 100 start-ups, clean-clone CI run of 4fef7bd). The search's own noise of a quarter of a step then ends B at 31 in 8 of 100 start-ups at tt, two codes from the formula, and the row trim_search is missed there. The other three corners put every search within one code. The transistor run of the whole calibration at tt agrees: both stages find 32 with d = 0 at code 32, where the convert bench loads 33 for both. Three attempts are recorded in the design review (F1 to F3):
 
 | Rounding rule | B two codes off at tt |
 |---|---|
@@ -60,7 +60,7 @@ At tt the model bench's stage simulation puts both stages' residue null at code 
 | the neighbour measured again summed with its earlier measurement, magnitudes | 6 of 100 seeds (the review's model runs) |
 | both neighbours measured twice, signed sum | 8 of 100 seeds (CI run of e16d9cc) |
 
-The third rule is kept because it is the only one without a bias where both neighbours read the same sign, and it gives no search two codes from the nearest in the sweep below. What is left is the settling gap, which belongs to settling_error and cal_check.
+The third rule is kept because it is the only one without a bias where both neighbours read the same sign, and it gives no search two codes from the nearest in the sweep below. What is left is that gap between the residue null and the code from G and VD at tt.
 
 ## Runs on transistors
 The three runs outside CI are recorded in Start-up calibration on transistors (`make cal-bridge-delay`, `make startup-ramp`, `make calibration-run`). The bridge-delay runs started before commit 0c3e8cf from a working tree whose RTL, decks and netlists were the same files as in that commit, unchanged between the run and the commit.

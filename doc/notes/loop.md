@@ -107,12 +107,12 @@
 ## Calibration residue against the 10 MHz formula at ss_cold
 - Seen: the model bench's cal_check reads 0.597 mV for stage B at code 32 at ss_cold, over the row's 0.5 mV, and 0.45 mV for B at code 16. The stage bench, which took it at the loaded code with other points, read 0.29 mV there.
 - Cause: at ss_cold B's 10 MHz error is not linear in the step (fit residual 0.17 mV), so the fitted G and VD are not scaled alike and Vref G / VD - 1 moves away from Cf/Cs. The residue itself does not depend on settling. With G and VD from the settled half-rate fit the same residues read 0.08 mV (B) and 0.10 mV (A).
-- Not mended: it is the settling of the settling_error row, which stays open with its attempts (OTA notes). The formula's trim code and the code that nulls the residue can differ by about one step at ss_cold for it, which the calibration search's comparison with the formula's code (row trim_search) will show.
+- Mended with the settling: since the mode and calibration-select switches were doubled (stage gain short at ss_cold, below), cal_check reads at most 0.17 mV at ss_cold (clean-clone CI run of 4fef7bd).
 
 ## Stage gain short at ss_cold at the code the search ends on
-- Seen: at ss_cold the model bench's calibration ends stage B on code 30 or 31 (80 and 20 of 100 start-ups), while the convert bench loads 30 from G and VD. The convert bench's own run with 31 loaded in both stages (scratch copy of its deck, 2026-12-22) fitted A at 1.9973 and B at 1.9956 over its nine frames, with 0.35 mV rms left by B's fit (0.08 mV after the fix below). The same conversions in other scratch runs gave B anywhere from 1.9956 to 1.9973, because the fit takes the free-running cycles, whose residues change from run to run.
+- Seen: at ss_cold the model bench's calibration ends stage B on code 30 or 31 (80 and 20 of 100 start-ups), while the convert bench loads 30 from G and VD. The convert bench's own run with 31 loaded in both stages (scratch copy of its deck, 2026-12-22) fitted A at 1.9973 and B at 1.9956 over its nine frames, with 0.35 mV rms left by B's fit (0.08 mV after the fix below). The same nine conversions in other scratch runs gave B anywhere from 1.9956 to 1.9967, because the fit takes the free-running cycles, whose residues change from run to run.
 - Read from a scratch deck without the controller (stage A sampling the input once every five cycles, code 31): a fit with each stage's previous output as a fourth term took B's residual from 0.39 to 0.14 mV and gave 0.23 % of that output (A 0.14 %). B's error 40 ns into its amplify phase was 0.4 to 0.7 mV whenever A sampled B's output, falling with a time constant of 6 to 6.5 ns, and under 0.01 mV in the cycle in which A's mode switch took the input pins and left B unloaded (about 3 ns).
 - Cause: the next stage's sampling path. The load reaches Cs and Cf through the mode switch, the calibration-select switch and the bottom-plate switch in series, each up to 1.5 kOhm at ss_cold, and the top plates reach vcm through a fourth. Diagnostic copies of the MDAC at ss_cold, code 31: the schematic left 0.07 % of the previous output, the extraction 0.23 %, and the extraction without its wiring capacitance 0.07 %, with no single group of nets (summing nodes, bottom plates, sampling path) carrying most of it. Ideal mode and calibration-select switches took the memory to zero and B to 1.9997 on the schematic, an ideal top-plate switch to 0.03 %.
-- Fix: the mode and calibration-select switches are two signal switches in parallel (troca_mdac_switch_pair, 16/32 um), drawn as two columns each. Their gates hang on the sel and cal latches, so no clock line carries more load. Widening them three times gave 0.047 % against 0.064 % for two (extraction with the devices' m scaled), and adding the bottom-plate switches, whose gates load ps and psb, gave 0.057 %, so the pair is kept.
-- Result (signoff run of the working tree, 2026-12-22): at ss_cold the convert bench's gains at its codes 30 and 30 are 1.9997 and 1.9998, the search_gain row reads 1.9986 for both stages at code 31, the settling error falls from 0.134 and 0.164 % to 0.059 and 0.048 %, and cal_check from 0.597 to 0.170 mV. search_gain run at the other corners with signoff sim gave 1.9988 and 1.9988 at tt (code 32), 1.9984 and 1.9985 at ss_hot (31) and 1.9991 and 1.9994 at ff_cold (34). On the previous MDAC the same row read 1.9973 and 1.9967 at ss_cold, inside its limit in that run.
+- Fix: the mode and calibration-select switches are two signal switches in parallel (troca_mdac_switch_pair, 16/32 um), drawn as two columns each. Their gates hang on the sel and cal latches, so no clock line carries more load. Widening them three times left B 0.047 % of its previous output against 0.064 % for two (extraction with the devices' m scaled), and adding the bottom-plate switches, whose gates load ps and psb, gave 0.057 %, so the pair is kept.
+- Result (clean-clone CI run of 4fef7bd): at ss_cold the convert bench's gains at its codes 30 and 30 are 1.9997 and 1.9998, the search_gain row reads 1.9986 for both stages at code 31, the settling error falls from 0.134 and 0.164 % to 0.059 and 0.048 %, and cal_check from 0.597 to 0.170 mV. search_gain run at the other corners with signoff sim on the same sources gave 1.9988 and 1.9988 at tt (code 32), 1.9984 and 1.9985 at ss_hot (31) and 1.9991 and 1.9994 at ff_cold (34). On the previous MDAC the same row read 1.9973 and 1.9967 at ss_cold, inside its limit in that run.
 - Side effect at tt: G and VD now put A's code at 32.50 against 32.34 before, so the benches load 33 for both stages while the residue nulls stay near 31.9, and trim_search counts 16 of 200 stage calibrations two codes away, against 8. The gap between the two criteria at tt is the one of Open: calibration residue and the trim formula differ by one step above, which lower resistance in the bottom-plate path widens.

@@ -113,7 +113,7 @@ Over the output swing at ss_hot, the open-loop DC transfer of the twelve-unit de
 - Fix: the loop figures in the table are taken with method=gear (build/ota_settle/settle_gear.sp), which shows no ringing. With gear at ss_cold the worst cycle reads 0.054 mV where the trapezoidal run read 0.099 mV.
 
 ## Open
-- Settling at ss_cold in the loop misses the per-cycle figure. The worst cycle is 0.057 mV on a 0.1 V output (0.057 %), although the gain at 10 MHz is within 0.001 % of the quarter-rate gain. The error is 0.01 to 0.06 mV on 0.1 and 0.2 V outputs alike, so it is not proportional to the output and barely moves the fitted gain. The remaining time constant is about 2.4 ns of OTA and 3 ns of switch R C in the next stage's sampling path, so the MDAC's switches set what is left. The mode and calibration-select switches in that path are now doubled (loop notes, stage gain short at ss_cold), and the model bench's settling error at ss_cold reads 0.059 and 0.048 % (stages A and B) against the 0.02 % budget. Twenty tail units gave 0.047 mV (0.045 %) at ss_cold for 62.6 deg at ff_cold and 0.1 mW more, so they were not kept.
+- Settling at ss_cold in the loop misses the per-cycle figure. The worst cycle is 0.057 mV on a 0.1 V output (0.057 %), although the gain at 10 MHz is within 0.001 % of the quarter-rate gain. The error is 0.01 to 0.06 mV on 0.1 and 0.2 V outputs alike, so it is not proportional to the output and barely moves the fitted gain. The remaining time constant is about 2.4 ns of OTA and 3 ns of switch R C in the next stage's sampling path, so the MDAC's switches set what is left. The mode and calibration-select switches in that path are now doubled (loop notes, stage gain short at ss_cold), and the model bench's settling error at ss_cold reads 0.059 and 0.048 % (stages A and B, clean-clone CI run of 4fef7bd) against the 0.02 % budget. Twenty tail units gave 0.047 mV (0.045 %) at ss_cold for 62.6 deg at ff_cold and 0.1 mW more, so they were not kept.
 - The phase margin at ff_cold is 64.1 deg against the 65 deg design target (55 deg limit).
 - The swing from 0.55 to 1.25 V a side is not linear at 1.62 V (51 dB at the ends, 0.11 % closed-loop error). The full-scale residue (0.65 to 1.15 V) keeps 68 dB and 0.044 %.
 - The OTA draws 493 uA at tt against the 300 uA planned.

@@ -44,7 +44,7 @@ Stage A takes one seed from the input, and the loop then stays closed and iterat
 
 ### Start-up calibration
 
-After reset release the controller trims both stages on its own and raises cal_done. It waits 128 cycles for the bias and the common-mode loops, then measures stage A and then stage B in eight pairs of windows each. A window takes one charge-redistribution sample of the stage (cal_a or cal_b for one cycle, with the DAC forced to zero in the following amplify phase) and converts its residue over twelve RSD passes. The two windows of a pair use the two arrangements of the capacitors (cal_pol low, then high) at one trim code, and their difference, about 2^13 (Cs/Cf - 1), cancels the stage's offset. Six pairs set the trim bits MSB first, and the last two measure the search's code c and c + 1 again to round to the nearer one. trim_load writes both codes from trim_in at any time and raises cal_done at once, which ends or forestalls the calibration. A reset starts again with the wait.
+After reset release the controller trims both stages on its own and raises cal_done. It waits 128 cycles for the bias and the common-mode loops, then measures stage A and then stage B in eight pairs of windows each. A window takes one charge-redistribution sample of the stage (cal_a or cal_b for one cycle, with the DAC forced to zero in the following amplify phase) and converts its residue over twelve RSD passes. The two windows of a pair use the two arrangements of the capacitors (cal_pol low, then high) at one trim code, and their difference, about 2^13 (Cs/Cf - 1), cancels the stage's offset. Six pairs set the trim bits MSB first, and the last two measure the search's code c and c + 1 again to round to the nearer one. trim_load writes both codes from trim_in at any time and raises cal_done at once, which ends or forestalls the calibration. It does not wait for the bias and the common-mode loops, so after power-up a host that uses trim_load waits the same 128 cycles before it uses a code or a random bit. A reset starts again with the wait.
 
 ## Pins
 
@@ -94,7 +94,7 @@ Reset values are mode-independent: trim codes 32, code 256, every strobe low, ca
 | mode = 0 after cal_done | a frame every 10 cycles, code_valid in cycle 5 of each |
 | mode = 1 after cal_done | one seed, then 8 random bits every 16 cycles once the first 16 raw bits after the seed are dropped |
 | mode changed | the running frame ends, and the new mode starts at the next edge (a seed, or a frame) |
-| trim_load = 1 | both trims from trim_in at the next rising edge, cal_done high, calibration ended |
+| trim_load = 1 | both trims from trim_in at the next rising edge, cal_done high, calibration ended, no 128-cycle wait for the bias and common-mode loops |
 
 ## Timing
 

@@ -12,7 +12,7 @@ Cycle n is the clock period that starts at the n-th rising edge after reset rele
 | 248 to 367 | stage B, eight pairs of windows |
 | 368 | both trims loaded, cal_done high from the edge that starts cycle 368 |
 
-From cycle 128 until cal_done the calibration owns the loop. sel_in, code_valid, rnd_valid and escape stay low, and the frame counter and the generate state are held at their reset values, so the first frame or seed comes in the cycle after cal_done rises. rnd_valid is only asserted once cal_done is high, so no random bit leaves the controller from an untrimmed loop. Codes are given during the wait, with the reset trims. A trim_load writes both codes and raises cal_done at once, which ends or forestalls the calibration, and the transistor benches use it so. A reset at any time starts again with the wait.
+From cycle 128 until cal_done the calibration owns the loop. sel_in, code_valid, rnd_valid and escape stay low, and the frame counter and the generate state are held at their reset values, so the first frame or seed comes in the cycle after cal_done rises. rnd_valid is only asserted once cal_done is high, so no random bit leaves the controller from an untrimmed loop. Codes are given during the wait, with the reset trims. A trim_load writes both codes and raises cal_done at once, which ends or forestalls the calibration, and the transistor benches use it so. It skips the wait that covers the bias start-up and the CMFB's settling, so after power-up a host that loads stored codes waits those 128 cycles itself. A reset at any time starts again with the wait.
 
 ## One pair of windows
 A pair measures one code t in arrangement 0 (cal_pol low) and then in arrangement 1. The first window starts at edge W and the second at W + 7, because the trim does not change within the pair. The next pair starts at W + 15, once the second window's last decision has been read.

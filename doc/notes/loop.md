@@ -116,3 +116,8 @@
 - Fix: the mode and calibration-select switches are two signal switches in parallel (troca_mdac_switch_pair, 16/32 um), drawn as two columns each. Their gates hang on the sel and cal latches, so no clock line carries more load. Widening them three times left B 0.047 % of its previous output against 0.064 % for two (extraction with the devices' m scaled), and adding the bottom-plate switches, whose gates load ps and psb, gave 0.057 %, so the pair is kept.
 - Result (clean-clone CI run of 4fef7bd): at ss_cold the convert bench's gains at its codes 30 and 30 are 1.9997 and 1.9998, the search_gain row reads 1.9986 for both stages at code 31, the settling error falls from 0.134 and 0.164 % to 0.059 and 0.048 %, and cal_check from 0.597 to 0.170 mV. search_gain run at the other corners with signoff sim on the same sources gave 1.9988 and 1.9988 at tt (code 32), 1.9984 and 1.9985 at ss_hot (31) and 1.9991 and 1.9994 at ff_cold (34). On the previous MDAC the same row read 1.9973 and 1.9967 at ss_cold, inside its limit in that run.
 - Side effect at tt: G and VD now put A's code at 32.50 against 32.34 before, so the benches load 33 for both stages while the residue nulls stay near 31.9, and trim_search counts 16 of 200 stage calibrations two codes away, against 8. The gap between the two criteria at tt is the one of Open: calibration residue and the trim formula differ by one step above, which lower resistance in the bottom-plate path widens.
+
+## search_gain: frames that took no input
+- Seen: in the first cut of the search_gain deck, driven without the controller, stage A's first pass read 0.103 V in two frames whose inputs were -0.17 and +0.06 V, and A's fit left over 100 mV rms, which voided the run.
+- Cause: the deck's sel_in pulse ran from the middle of the cycle before the frame to the middle of cycle 0, so it fell just as A's latch closed at the end of its amplify phase, and the latch took it low in most frames.
+- Fix: the deck now drives the controller, as the convert bench does, and only the calibration samples come from bench sources. The controller holds sel_in from one rising edge to the next, clear of the latch's closing edge.

@@ -67,7 +67,6 @@ set xtrtol=7
 stop when time = 2110n
 tran 1n 11250n
 
-let vi = v(vinp) - v(vinn)
 let va = v(xloop.aoutp) - v(xloop.aoutn)
 let vb = v(xloop.boutp) - v(xloop.boutn)
 let vr = v(refp) - v(refn)
